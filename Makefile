@@ -1,0 +1,28 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias ota cmfb bootstrap sampler latch clkgen
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists test signoff run clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+cells/ota.sch: cells/ota_sch.py
+	python3 cells/ota_sch.py
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" -o build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+test: netlists
+	python3 -m pytest -q tests
+	signoff run signoff/hokamp.toml
+
+run: netlists
+	signoff sim signoff/hokamp.toml hold --corner tt
+
+clean:
+	rm -rf build

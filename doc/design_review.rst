@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and
+the plan and who tried to break it with worked cases. A second reading of the plan and the
+specification followed with three more cases (R10 to R12). Every case below was accepted. None of
+them eased a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The worst of 30 mismatch samples at tt misses 50 dB CMRR for any practical size, because
+       the residual (gm1 - gm15) - (gm2 - gm16) carries a per-instance sigma(L) that area does
+       not shrink (about 37 dB expected).
+     - fatal to cmrr
+     - A six-bit balance trim of 0.16u/5u replica fingers beside M15 and M16, set per sample by a
+       search. M1, M2, M15 and M16 are eight repeated unit instances each. The untrimmed CMRR is
+       printed beside the trimmed one.
+     - ``ota_cmrr`` with 30 samples (``cmrr_db``, ``cmrr_untrimmed_db``, ``trim_code``) and the
+       trim-search tests in ``tests/test_measure.py``
+   * - R2
+     - A first-stage gain of 5 puts the pole at A and B too close to the hold-loop crossover, and
+       the margin drops below 60 degrees.
+     - fatal to phase_margin
+     - A1 is held near 3.5 (R1 = R2 = 5.7 kOhm), and the gain comes from cascoded output legs.
+       The PMOS mirror runs at L = 0.2 um to keep its pole high.
+     - ``loop_ac`` (``pm_deg``)
+   * - R3
+     - The feedback factor is near 0.76 once the M1 gate, its Miller term and the sense
+       resistors are counted, not 0.87.
+     - degrades settling, SFDR and held error
+     - Every budget uses 0.76, and the benches simulate the real input capacitance.
+     - ``loop_ac``, ``step``
+   * - R4
+     - DC gain falls about 1.7 dB at the ss crossing with bcs passives, since A1 = gm1·R.
+     - degrades margin at a crossing
+     - The output legs are cascoded, so the gain budget rests on them (56 dB at tt).
+     - ``ota_ac``, and the crossings run outside CI before the corners close (pending)
+   * - R5
+     - A slew measured from 10% of the transition counts the linear response and the
+       charge-sharing jump when S2 closes, on what is only a 0.4 V output transition.
+     - bench measured the wrong thing
+     - Slew is the steepest slope between 20% and 80% of the transition, on a 10 ps grid.
+     - ``step``, and the ramp, exponential and swapped-edge cases of the step tests
+   * - R6
+     - A settling reference read 60 ns after the hold edge includes the R3/R4 droop.
+     - bench measured the wrong thing
+     - The final value is a straight line fitted late in a stretched hold and taken back to 20 ns
+       (see R11 for the window).
+     - ``step``, and the known-droop case of the step tests
+   * - R7
+     - A test mode with one-sided thresholds passes an amplifier of gain 2.
+     - bench measured the wrong thing
+     - Each step is held for two samples and compared against FS - 40 mV and FS + 40 mV, so a bit
+       passes only inside the window.
+     - ``testmode``, not built yet (``hokamp:spec:testmode`` in ``signoff/pending``)
+   * - R8
+     - Start-up has no margin, and the whole-circuit benches could start with an unsettled common
+       mode, since the CMFB node has no DC path.
+     - fatal to startup, bench measured the wrong thing
+     - Cr is about half of Cc, the start-up time counts from the start of the ramp, and every
+       whole-circuit bench but ``startup`` sets the CMFB node with ``.ic`` and starts its record
+       after warm-up periods. ``sfdr`` prints the output common-mode drift.
+     - ``startup``, ``sfdr`` (``cm_drift_mv``)
+   * - R9
+     - A noise estimate of 2kT/C alone leaves out the OTA in hold.
+     - degrades a datasheet figure
+     - The hold-phase term is taken from ``.noise`` and added to kT/C, as an estimate.
+     - the datasheet noise bench, not built yet (``noise`` in ``signoff/pending``)
+   * - R10
+     - A start-up record of 3 us can never report more than 3 us against a 5 us limit, and a
+       band around the record's own end passes a circuit stuck at a rail.
+     - the startup row could not fail
+     - The record runs well past the limit, and the reference is not the record's end (see
+       ``doc/design_notes.md``).
+     - ``startup``
+   * - R11
+     - A line fitted between 40 and 60 ns absorbs a settling tail of tens of ns (0.3% with
+       30 ns reads as 0.04% instead of 0.15%).
+     - bench measured the wrong thing
+     - The hold is stretched to 320 ns and the line is fitted between 200 and 300 ns.
+     - ``step``, and the 30 ns tail case of the step tests
+   * - R12
+     - Rows bound to extracted transistors (gain, unity-gain frequency, slew, settling, model
+       agreement) can be met by the schematic.
+     - a row could pass on the wrong netlist
+     - ``ota_ac``, ``step`` and ``model`` must use the extracted ``ota`` and ``cmfb`` once they
+       are drawn, and fail when either is missing. Until then they are met on the schematic
+       only.
+     - ``layout`` in ``signoff/pending``

@@ -1,0 +1,74 @@
+# hokamp
+
+hokamp is a fully-differential sample-and-hold macro for the ADC front end of a data-acquisition chip
+on IHP SG13G2. It samples a 0.8 Vppd input on 1 pF of cap_cmim per side and holds it in a flip-around
+loop at 20 MS/s. The hold amplifier is a tail-less class-AB OTA whose common-mode rejection is
+restored by a CMRR booster, after "A Novel CMRR Enhancement Technique in Fully-Differential Class-AB
+OTAs" (Sabour, Ramezan Pour and Yavari, section III). Every device is sg13_lv, for 1.08 to 1.32 V and
+-20 to 85 C.
+
+```
+            S1 (bootstrap)        Cs 2 x 0.5 pF         OTA + booster
+  inp ───────o/o────┬──────────────||──────┬──────────[-]        ┌──── outp
+                    │                      │            >──┬─────┤
+                    └──o/o──┐        S1e ──┴── vcmi    [+] │     │
+                   S2 (bootstrap)                          │   CMFB (SC, Cc, Cr)
+                            └──────────────────────────────┘     │
+  inn ───────  the same on the other side  ──────────────────────┴──── outn
+  clk ── clkgen (p1, p1e, p2, lclk) ── latch (StrongARM, ten) ── cmp
+  ibias ── bias (cascoded mirrors, vcmi, cascode gates, vcmref, vocm)
+```
+
+## Blocks
+
+| Cell | Form | Contents |
+|---|---|---|
+| `bias` | xschem, `cells/bias.sch` | wide-swing cascoded NMOS mirrors from the 10 uA bench current, the PMOS diode that sets `vcmi`, cascode gates, CMFB reference, `vocm` divider |
+| `ota` | xschem, `cells/ota.sch`, typed out by `cells/ota_sch.py` | M1/M2 tail-less PMOS pair, M3/M4 sinks, R1/R2, booster (R3/R4, M13 to M17), six-bit balance trim beside M15/M16, cascoded push-pull output (M5 to M12) |
+| `cmfb` | xschem, `cells/cmfb.sch` | switched-capacitor CMFB, sense caps Cc and refresh caps Cr |
+| `bootstrap` | xschem, `cells/bootstrap.sch` | one bootstrapped NMOS switch, used for S1p, S1n, S2p and S2n |
+| `sampler` | xschem, `cells/sampler.sch` | Cs, the bottom-plate switches S1e, the output reset switch |
+| `clkgen` | xschem, `cells/clkgen.sch` | non-overlapping phases and the latch clock from kit standard cells |
+| `latch` | xschem, `cells/latch.sch` | StrongARM comparator with two input pairs and an SR output latch |
+| `hokamp` | SPICE, `top/hokamp.spice` | the level above, wiring the leaves |
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+| `inp`, `inn` | analog in | 0.8 Vppd full scale, common mode equal to `vocm` |
+| `outp`, `outn` | analog out | held output, valid 20 ns after the hold edge until the end of hold, 1 pF load per side |
+| `vocm` | analog out | VDD/2 from an rppd divider, the input common mode for the driver (must be buffered) |
+| `ibias` | analog in | 10 uA sourced into the pin |
+| `clk` | digital in | 20 MHz, 50% duty, low samples and high holds |
+| `trim0` to `trim5` | digital in | booster balance trim, static, code 32 is nominal |
+| `ten` | digital in | test enable, clocks the latch at the end of each hold |
+| `thp`, `thn` | analog in | latch threshold pair |
+| `cmp` | digital out | latch decision, high when `outp - outn` exceeds `thp - thn` |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The sign-off tool `signoff` must be installed (it is not part of this repository), together with
+ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make run` | netlists the cells and simulates the whole circuit at tt, printing each held sample against its sampled input |
+| `make test` | netlists the cells, runs the measurement tests, then `signoff run signoff/hokamp.toml` on every corner |
+
+`bash .ci/run` installs what the tests use and runs `make test`.
+
+## Documents
+
+| File | Contents |
+|---|---|
+| `doc/design_review.rst` | the failing cases found by reviewing the plan, and the test of each |
+| `doc/design_notes.md` | design failures met on the way, with cause and fix |
+| `signoff/pending` | every row, part and fault not met or not built yet, with its reason |
