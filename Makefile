@@ -9,8 +9,8 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-cells/ota.sch: cells/ota_sch.py
-	python3 cells/ota_sch.py
+cells/%.sch: cells/%_sch.py cells/sheet.py
+	python3 $<
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist

@@ -32,6 +32,9 @@ lcm cmd vcmc 1e9
 cl1 outp 0 1p
 cl2 outn 0 1p
 
+* starting point for the operating point, which can fail at ff_cold without it
+.nodeset v(ibias)=0.35 v(ncas)=0.5 v(vcmi)=0.7 v(outp)=0.6 v(outn)=0.6 v(vcmc)=0.4
+
 .control
 set num_threads=1
 op

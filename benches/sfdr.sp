@@ -32,7 +32,11 @@ rn inns inn 50
 cl1 outp 0 1p
 cl2 outn 0 1p
 
-.ic v(xdut.vcmc)=0.41
+* bench switch that presets the cmfb node to the cmfb reference for the first 2 ns, so every corner
+* starts near its settled common mode without a corner-specific .ic
+scm xdut.vcmc xdut.vcmref control 0 preset_switch
+vcontrol control 0 pwl(0 1 2n 1 2.1n 0)
+.model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .control
 set num_threads=1

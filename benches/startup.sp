@@ -33,9 +33,8 @@ rn inns inn 50
 cl1 outp 0 1p
 cl2 outn 0 1p
 
-* bench switch that presets the cmfb node for the settled run only, in place of .ic
-scm xdut.vcmc preset control 0 preset_switch
-vpreset preset 0 0.41
+* bench switch that presets the cmfb node to the cmfb reference, for the settled run only
+scm xdut.vcmc xdut.vcmref control 0 preset_switch
 vcontrol control 0 pwl(0 1 2n 1 2.1n 0)
 .model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
@@ -44,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn vdd xdut.vcmi xdut.ncas
-tran 100p 2u 0 200p
+tran 100p 1u 0 500p
 let vcm = (v(outp) + v(outn))/2
 let vcmi = v(xdut.vcmi)
 let ncas = v(xdut.ncas)
@@ -54,7 +53,7 @@ set supplyvalue = "$&supply"
 destroy all
 alter @vcontrol[pwl] = [ 0 0 1 0 ]
 alter @vdd[pwl] = [ 0 0 1u $supplyvalue 30u $supplyvalue ]
-tran 100p 10u 0 200p
+tran 100p 7u 0 500p
 let vcm = (v(outp) + v(outn))/2
 let vcmi = v(xdut.vcmi)
 let ncas = v(xdut.ncas)

@@ -29,8 +29,8 @@ them eased a requirement.
      - A first-stage gain of 5 puts the pole at A and B too close to the hold-loop crossover, and
        the margin drops below 60 degrees.
      - fatal to phase_margin
-     - A1 is held near 3.5 (R1 = R2 = 5.7 kOhm), and the gain comes from cascoded output legs.
-       The PMOS mirror runs at L = 0.2 um to keep its pole high.
+     - A1 is held near 2.5 (R1 = R2 = 2.7 kOhm of rppd), and the gain comes from cascoded
+       output legs. The PMOS mirror runs at L = 0.2 um to keep its pole high.
      - ``loop_ac`` (``pm_deg``)
    * - R3
      - The feedback factor is near 0.76 once the M1 gate, its Miller term and the sense
@@ -41,7 +41,7 @@ them eased a requirement.
    * - R4
      - DC gain falls about 1.7 dB at the ss crossing with bcs passives, since A1 = gm1·R.
      - degrades margin at a crossing
-     - The output legs are cascoded, so the gain budget rests on them (56 dB at tt).
+     - The output legs are cascoded, so the gain budget rests on them.
      - ``ota_ac``, and the crossings run outside CI before the corners close (pending)
    * - R5
      - A slew measured from 10% of the transition counts the linear response and the

@@ -10,8 +10,8 @@ bootstrap switch: on-resistance, edges, tracking and oxide stress
 .param edge=100p period=50n fsig=1.09375e6
 Vsupply vdd 0 {vdd}
 
-* on-resistance: one off phase to charge the boot cap, then ph stays high
-* while a steps across the signal range and b sinks 100 uA
+* on-resistance, ph held high after one off phase while a steps across the
+* signal range and b sinks 100 uA
 Vph1 ph1s 0 pwl(0 0 20n 0 {20n+edge} {vdd})
 Vphb1 phb1s 0 pwl(0 {vdd} 20n {vdd} {20n+edge} 0)
 Rph1 ph1s ph1 50
@@ -22,7 +22,7 @@ X1 vdd 0 ph1 phb1 a1 b1 bootstrap
 Cb1 b1 0 1p
 Ib1 b1 0 100u
 
-* edges: 20 MHz phases, a at mid range, b left at 0.4 V by the previous hold
+* edges at 20 MHz, a at mid range and b left at 0.4 V by the previous hold
 Vph2 ph2s 0 pulse(0 {vdd} 20n {edge} {edge} {period/2-edge} {period})
 Vphb2 phb2s 0 pulse({vdd} 0 20n {edge} {edge} {period/2-edge} {period})
 Rph2 ph2s ph2 50
@@ -32,7 +32,7 @@ Ra2 a2s a2 50
 X2 vdd 0 ph2 phb2 a2 b2 bootstrap
 Cb2 b2 0 1p
 
-* tracking: full-scale sine with ph held high after one off phase
+* tracking of a full-scale sine, ph held high after one off phase
 Va3 a3s 0 sin({vdd/2} 0.2 {fsig})
 Ra3 a3s a3 50
 X3 vdd 0 ph1 phb1 a3 b3 bootstrap
@@ -82,10 +82,10 @@ meas tran t_phb when v(phb2)=$&half rise=3
 meas tran t_gate_off when vgs2=0 fall=3
 let turn_on_ns = (t_gate - t_ph)*1e9
 let turn_off_ns = (t_gate_off - t_phb)*1e9
-meas tran gate_off_mv find v(x2.gate) at=169n
-let gate_off_mv = 1000*gate_off_mv
+meas tran gate_off find v(x2.gate) at=169n
+let gate_off_mv = 1000*gate_off
 
-* tracking window: one signal period
+* tracking over one signal period
 let fsig = 1.09375e6
 let tstart = 50e-9
 let tstop = tstart + 1/fsig
@@ -98,6 +98,7 @@ meas tran track_err_max max err3 from=tstart to=tstop
 meas tran track_err_min min err3 from=tstart to=tstop
 let track_err_mv = 1000*max(abs(track_err_max), abs(track_err_min))
 
+* second and third harmonics of b
 let w = 2*pi*fsig
 let c1 = v(b3)*cos(w*time)
 let s1 = v(b3)*sin(w*time)
@@ -115,38 +116,36 @@ let h1 = sqrt(ic1^2 + is1^2)
 let hd2_db = 20*log10(sqrt(ic2^2 + is2^2)/h1)
 let hd3_db = 20*log10(sqrt(ic3^2 + is3^2)/h1)
 
-* worst gate-to-source or gate-to-drain voltage of any device, held and clocked.
-* The main switch gate against b is left out and printed apart: it exceeds
-* vdd only across the conducting channel, while b catches up with a
-let ox = vector(28)
+* worst gate-to-source or gate-to-drain voltage of any device, held and
+* clocked. The main switch gate against b is printed apart, because it
+* exceeds vdd only across the conducting channel while b catches up with a.
+let ox = vector(26)
 let ox[0] = vecmax(abs(v(x3.gate) - v(a3)))
-let ox[1] = vecmax(abs(v(x3.gate) - v(a3)))
-let ox[2] = vecmax(abs(v(x3.gate) - v(x3.bottom)))
-let ox[3] = vecmax(abs(v(x3.gate) - v(x3.top)))
-let ox[4] = vecmax(abs(v(x3.gate) - v(vdd)))
-let ox[5] = vecmax(abs(v(x3.pass) - v(x3.gate)))
-let ox[6] = vecmax(abs(v(x3.pass) - v(x3.top)))
-let ox[7] = vecmax(abs(v(ph1) - v(x3.pass)))
-let ox[8] = vecmax(abs(v(ph1) - v(x3.bottom)))
-let ox[9] = vecmax(abs(v(ph1) - v(a3)))
+let ox[1] = vecmax(abs(v(x3.gate) - v(x3.bottom)))
+let ox[2] = vecmax(abs(v(x3.gate) - v(x3.top)))
+let ox[3] = vecmax(abs(v(x3.gate) - v(vdd)))
+let ox[4] = vecmax(abs(v(x3.pass) - v(x3.gate)))
+let ox[5] = vecmax(abs(v(x3.pass) - v(x3.top)))
+let ox[6] = vecmax(abs(v(ph1) - v(x3.pass)))
+let ox[7] = vecmax(abs(v(ph1) - v(x3.bottom)))
+let ox[8] = vecmax(abs(v(ph1) - v(a3)))
+let ox[9] = vecmax(abs(v(ph1) - v(x3.stack)))
 let ox[10] = vecmax(abs(v(phb1) - v(x3.bottom)))
 let ox[11] = vecmax(abs(v(phb1) - v(x3.stack)))
 let ox[12] = vecmax(abs(v(vdd) - v(x3.stack)))
 let ox[13] = vecmax(abs(v(x4.gate) - v(a4)))
-let ox[14] = vecmax(abs(v(x4.gate) - v(a4)))
-let ox[15] = vecmax(abs(v(x4.gate) - v(x4.bottom)))
-let ox[16] = vecmax(abs(v(x4.gate) - v(x4.top)))
-let ox[17] = vecmax(abs(v(x4.gate) - v(vdd)))
-let ox[18] = vecmax(abs(v(x4.pass) - v(x4.gate)))
-let ox[19] = vecmax(abs(v(x4.pass) - v(x4.top)))
-let ox[20] = vecmax(abs(v(ph2) - v(x4.pass)))
-let ox[21] = vecmax(abs(v(ph2) - v(x4.bottom)))
-let ox[22] = vecmax(abs(v(ph2) - v(a4)))
+let ox[14] = vecmax(abs(v(x4.gate) - v(x4.bottom)))
+let ox[15] = vecmax(abs(v(x4.gate) - v(x4.top)))
+let ox[16] = vecmax(abs(v(x4.gate) - v(vdd)))
+let ox[17] = vecmax(abs(v(x4.pass) - v(x4.gate)))
+let ox[18] = vecmax(abs(v(x4.pass) - v(x4.top)))
+let ox[19] = vecmax(abs(v(ph2) - v(x4.pass)))
+let ox[20] = vecmax(abs(v(ph2) - v(x4.bottom)))
+let ox[21] = vecmax(abs(v(ph2) - v(a4)))
+let ox[22] = vecmax(abs(v(ph2) - v(x4.stack)))
 let ox[23] = vecmax(abs(v(phb2) - v(x4.bottom)))
 let ox[24] = vecmax(abs(v(phb2) - v(x4.stack)))
 let ox[25] = vecmax(abs(v(vdd) - v(x4.stack)))
-let ox[26] = vecmax(abs(v(ph1) - v(x3.stack)))
-let ox[27] = vecmax(abs(v(ph2) - v(x4.stack)))
 let oxide_max_v = vecmax(ox)
 let gate_b = vector(2)
 let gate_b[0] = vecmax(abs(v(x3.gate) - v(b3)))

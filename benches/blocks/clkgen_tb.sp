@@ -22,8 +22,8 @@ Rten tens ten 50
 
 X1 vddc 0 clk ten p1 p1b p1e p1eb p2 p2b lclk clkgen
 
-* loads: S1 and S2 bootstraps, the sampler, and lumped gates of the CMFB
-* switches and the latch
+* loads of the S1 and S2 bootstraps and the sampler, with the CMFB switch
+* gates and the latch clock input lumped
 Vvocm vocms 0 {vdd/2}
 Rvocm vocms vocm 300
 Vinp inps vocm 0.1
@@ -46,8 +46,8 @@ Ccmfb2 p2 0 30f
 Clatch lclk 0 30f
 Cp1eb p1eb 0 10f
 
-* start from zero: a boosted gate that is on has no DC solution, and the
-* figures are taken after two clock periods
+* the run starts from zero, because a boosted gate that is on has no DC
+* solution, and every figure is taken after two clock periods
 .options method=gear reltol=1e-4
 .tran 5p 215n uic
 

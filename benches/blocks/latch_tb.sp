@@ -7,7 +7,7 @@ latch block testbench: decisions, decision time, kickback and supply current
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include /work/main/build/netlist/latch.spice
-.param vsup=1.2 clkhigh={vsup}
+.param vsup=1.2 period=50n
 .temp 27
 
 .options method=gear reltol=1e-4
@@ -24,7 +24,7 @@ Vclkdd vddclk 0 {vsup}
 Vss vss 0 0
 
 * lclk, 20 MHz, through 50 Ohm into the kit clock buffer
-Vclk clksrc 0 pulse(0 {clkhigh} 5n 100p 100p 24.9n 50n)
+Vclk clksrc 0 pulse(0 {vsup} 5n 100p 100p 24.9n {period})
 Rclk clksrc clkin 50
 Xbuf lclk clkin vddclk vss sg13g2_buf_4
 
@@ -145,9 +145,9 @@ while i < 4
   let i = i + 1
 end
 
-* idle current with lclk held low. The tail node charges slowly through the
-* input pair, so the current is read after 2 us rather than in a 25 ns low phase.
-alterparam clkhigh = 0
+* idle current with lclk held low after one evaluation. The operating point leaves
+* the set-reset latch metastable, drawing crowbar current until lclk first rises.
+alterparam period = 10u
 reset
 tran 1n 2u
 let idd = -i(Vdd)

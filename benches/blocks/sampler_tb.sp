@@ -43,8 +43,8 @@ Cotap topp 0 200f
 Cotan topn 0 200f
 Coutp outp 0 1p
 Coutn outn 0 1p
-* stands in for the ota in the first hold: drives the outputs 0.4 V apart,
-* and the next p1 edge must clear them
+* in the first hold this current stands in for the ota and drives the
+* outputs 0.4 V apart, so the next p1 edge must clear them
 Idrivep 0 outp pwl(0 0 15n 0 15.1n 20u 25n 20u 25.1n 0)
 Idriven outn 0 pwl(0 0 15n 0 15.1n 20u 25n 20u 25.1n 0)
 * DC path for the outputs, 1 ms time constant
@@ -58,8 +58,8 @@ Vocmr ocmr 0 {vdd/2}
 Voutr outr ocmr 20m
 X3 vdd 0 ocmr ocmr topr topr2 outr ocmr vcmir vdd vdd sampler
 
-* start from zero: a boosted gate that is on has no DC solution, and the
-* figures are taken after two clock periods
+* the run starts from zero, because a boosted gate that is on has no DC
+* solution, and every figure is taken after two clock periods
 .options method=gear reltol=1e-4
 .ic v(outp)={vdd/2} v(outn)={vdd/2}
 .tran 5p 165n uic

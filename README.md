@@ -26,10 +26,10 @@ OTAs" (Sabour, Ramezan Pour and Yavari, section III). Every device is sg13_lv, f
 | `bias` | xschem, `cells/bias.sch` | wide-swing cascoded NMOS mirrors from the 10 uA bench current, the PMOS diode that sets `vcmi`, cascode gates, CMFB reference, `vocm` divider |
 | `ota` | xschem, `cells/ota.sch`, typed out by `cells/ota_sch.py` | M1/M2 tail-less PMOS pair, M3/M4 sinks, R1/R2, booster (R3/R4, M13 to M17), six-bit balance trim beside M15/M16, cascoded push-pull output (M5 to M12) |
 | `cmfb` | xschem, `cells/cmfb.sch` | switched-capacitor CMFB, sense caps Cc and refresh caps Cr |
-| `bootstrap` | xschem, `cells/bootstrap.sch` | one bootstrapped NMOS switch, used for S1p, S1n, S2p and S2n |
-| `sampler` | xschem, `cells/sampler.sch` | Cs, the bottom-plate switches S1e, the output reset switch |
-| `clkgen` | xschem, `cells/clkgen.sch` | non-overlapping phases and the latch clock from kit standard cells |
-| `latch` | xschem, `cells/latch.sch` | StrongARM comparator with two input pairs and an SR output latch |
+| `bootstrap` | xschem, `cells/bootstrap.sch`, typed out by `cells/bootstrap_sch.py` | one bootstrapped NMOS switch, used for S1p, S1n, S2p and S2n |
+| `sampler` | xschem, `cells/sampler.sch`, typed out by `cells/sampler_sch.py` | Cs, the bottom-plate switches S1e, the output reset switch |
+| `clkgen` | xschem, `cells/clkgen.sch`, typed out by `cells/clkgen_sch.py` | non-overlapping phases and the latch clock from kit standard cells |
+| `latch` | xschem, `cells/latch.sch`, typed out by `cells/latch_sch.py` | StrongARM comparator with two input pairs and an SR output latch |
 | `hokamp` | SPICE, `top/hokamp.spice` | the level above, wiring the leaves |
 
 ## Pins

@@ -37,3 +37,43 @@ common-mode gain after a second ac run had replaced the plot, so every code prin
 no trim code was applied. Both values are now kept in string variables. The sweep over all 64 codes
 also took 55 s a sample, so the bench now fits the common-mode gain at codes 0, 32 and 63, and then
 runs the five codes nearest the estimated null (about 11 s a sample).
+
+## Output common mode 70 mV low
+
+The CMFB reference replica drew 18 uA instead of 10 uA, because the sink that feeds the PMOS
+reference (MB3) had a different length from the bench-current diode, and the reverse short-channel
+effect moved its threshold. The wrong reference current also lifted vcasn to 0.96 V and pushed the
+NMOS output cascode to the edge of triode. MB3 now matches MB1 (4u/1u), RN is 21 kOhm, and the
+replica takes 9.6 uA in one MC finger under its own cascode. The output common mode now sits within
+10 mV of vocm at tt.
+
+## Slew rate half the requirement
+
+The step bench gave 116 V/us. A dc sweep of the output current against the input difference showed
+that both outputs saturated near 80 to 100 uA, because the output cascodes ran out of gate drive
+(x10 cannot rise above VDD, x12 cannot fall below ground). Widening the cascodes three times raised
+the limit to 150 uA. The output legs were then doubled (finger counts 2, 2, 2, 4, 6 for M12, MC2, M6,
+M8, M10) with four-times cascodes, which gives 240 uA. The first-stage load R1/R2 was cut from
+22 um to 10 um of rppd to keep the hold-loop margin at 65 degrees, since the doubled output stage
+raised the unity-gain frequency to 260 MHz. The step bench now gives 207 and 213 V/us at tt. The slow
+corners still miss (142 V/us at ss_hot), which is listed as pending.
+
+## Held error at ss_cold from an unsettled common mode
+
+At ss_cold the first two held samples were 100 mV low, and the later ones were right. The fixed
+.ic of 0.41 V on the CMFB node was the tt value, so the common mode started far from its settled
+level and the first samples clipped. Every whole-circuit bench now closes a bench switch from the
+CMFB node to the CMFB reference for the first 2 ns, so each corner starts at its own settled level.
+
+## Trim range too small for the worst mismatch sample
+
+Sample 14 of the mismatch run needed more than the 63 steps of the trim and stayed at 43 dB with
+the code at its end. Its untrimmed CMRR was 23 dB, worse than the 37 dB that the plan expected from
+the pair alone. The trim fingers were shortened from 5 um to 2.5 um, which roughly doubles the step,
+and the same sample then trims to 67 dB at code 50.
+
+## Operating point failed at ff_cold
+
+The open-loop ac bench and three mismatch samples of the trim search stopped with "timestep too
+small" in the operating point. Every ac bench now gives .nodeset values for the bias nodes and the
+outputs.
