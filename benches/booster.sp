@@ -1,42 +1,11 @@
 * booster: inversion gain and replica gm, first stage with a and b held at ac ground
-xbias vdd 0 ibias ncas vcmi vcasn vcasp vcmref vocm bias
-xota vdd 0 inp inn outp outn vcmc ibias ncas vcasn vcasp t0 t1 t2 t3 t4 t5 ota
-xcmfb vdd 0 outp outn vcmc vocm vcmref p1 p2 cmfb
-
-vdd vdd 0 {vdd}
-iref pb 0 10u
-xpb pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-xpo ibias pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 {vdd}
-vp1 p1 0 0
-vp2 p2 0 {vdd}
+.include open_loop.spice
 
 * a and b see 0 V sources into 1 F, so their ac currents are read while the dc point stays free
 va xota.a ag 0
 ca ag 0 1
 vb xota.b bg 0
 cb bg 0 1
-
-vdm dm 0 dc 0 ac 1
-vcm cm 0 dc 0 ac 0
-ep inp 0 vol='v(vcmi) + v(cm) + v(dm)/2 - v(sv)/2'
-en inn 0 vol='v(vcmi) + v(cm) - v(dm)/2 + v(sv)/2'
-esv svd 0 vol='v(outp) - v(outn)'
-rsv svd sv 1e12
-csv sv 0 1
-ecm cmd 0 vol='v(vcmref) + 20*((v(outp) + v(outn))/2 - v(vocm))'
-lcm cmd vcmc 1e9
-cl1 outp 0 1p
-cl2 outn 0 1p
-
-* starting point for the operating point, which can fail at ff_cold without it
-.nodeset v(ibias)=0.35 v(ncas)=0.5 v(vcmi)=0.7 v(outp)=0.6 v(outn)=0.6 v(vcmc)=0.4
 
 .control
 set num_threads=1

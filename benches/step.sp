@@ -1,52 +1,38 @@
 * step: a 0.8 V differential input step into two stretched holds, whole circuit
-xdut vdd 0 inp inn outp outn vocm ibias clk t0 t1 t2 t3 t4 t5 ten thp thn cmp hokamp
-.include ../top/hokamp.spice
+.include whole_circuit.spice
 
+* supply, test mode off
 vdd vdd 0 {vdd}
-iref pb 0 10u
-xpb pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-xpo ibias pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-
-rt0 t0 0 1k
-rt1 t1 0 1k
-rt2 t2 0 1k
-rt3 t3 0 1k
-rt4 t4 0 1k
-vt5 t5s 0 {vdd}
-rt5 t5s t5 1k
 rten ten 0 1k
-ethp thp 0 vol='v(vocm)'
-ethn thn 0 vol='v(vocm)'
 
-* four ordinary periods, then holds of 320 ns from 225 ns and from 570 ns
-vclk clks 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0
-+ 125n 0 125.1n {vdd} 150n {vdd} 150.1n 0 175n 0 175.1n {vdd} 200n {vdd} 200.1n 0
-+ 225n 0 225.1n {vdd} 545n {vdd} 545.1n 0 570n 0 570.1n {vdd} 890n {vdd} 890.1n 0)
+* sixteen ordinary periods let the cmfb settle, then holds of 320 ns from 825 ns and from 1170 ns
+vclk clks 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0 125n 0
++ 125.1n {vdd} 150n {vdd} 150.1n 0 175n 0 175.1n {vdd} 200n {vdd} 200.1n 0 225n 0
++ 225.1n {vdd} 250n {vdd} 250.1n 0 275n 0 275.1n {vdd} 300n {vdd} 300.1n 0 325n 0
++ 325.1n {vdd} 350n {vdd} 350.1n 0 375n 0 375.1n {vdd} 400n {vdd} 400.1n 0 425n 0
++ 425.1n {vdd} 450n {vdd} 450.1n 0 475n 0 475.1n {vdd} 500n {vdd} 500.1n 0 525n 0
++ 525.1n {vdd} 550n {vdd} 550.1n 0 575n 0 575.1n {vdd} 600n {vdd} 600.1n 0 625n 0
++ 625.1n {vdd} 650n {vdd} 650.1n 0 675n 0 675.1n {vdd} 700n {vdd} 700.1n 0 725n 0
++ 725.1n {vdd} 750n {vdd} 750.1n 0 775n 0 775.1n {vdd} 800n {vdd} 800.1n 0 825n 0
++ 825.1n {vdd} 1145n {vdd} 1145.1n 0 1170n 0 1170.1n {vdd} 1490n {vdd} 1490.1n 0)
 rclk clks clk 50
 
 * input alternates between +0.4 and -0.4 V, changing in the middle of each hold
-vd vd 0 pwl(0 0.4 37.5n 0.4 37.6n -0.4 87.5n -0.4 87.6n 0.4 137.5n 0.4 137.6n -0.4
-+ 187.5n -0.4 187.6n 0.4 385n 0.4 385.1n -0.4)
-ep inps 0 vol='v(vocm) + v(vd)/2'
-en inns 0 vol='v(vocm) - v(vd)/2'
-rp inps inp 50
-rn inns inn 50
+vd vd 0 pwl(0 0.4 37.5n 0.4 37.6n -0.4 87.5n -0.4 87.6n 0.4 137.5n 0.4 137.6n -0.4 187.5n -0.4
++ 187.6n 0.4 237.5n 0.4 237.6n -0.4 287.5n -0.4 287.6n 0.4 337.5n 0.4 337.6n -0.4 387.5n -0.4
++ 387.6n 0.4 437.5n 0.4 437.6n -0.4 487.5n -0.4 487.6n 0.4 537.5n 0.4 537.6n -0.4 587.5n -0.4
++ 587.6n 0.4 637.5n 0.4 637.6n -0.4 687.5n -0.4 687.6n 0.4 737.5n 0.4 737.6n -0.4 787.5n -0.4
++ 787.6n 0.4 985n 0.4 985.1n -0.4)
 
-cl1 outp 0 1p
-cl2 outn 0 1p
-
-* bench switch that presets the cmfb node to the cmfb reference for the first 2 ns, so every corner
-* starts near its settled common mode without a corner-specific .ic
-scm xdut.vcmc xdut.vcmref control 0 preset_switch
+* cmfb preset for the first 2 ns
 vcontrol control 0 pwl(0 1 2n 1 2.1n 0)
-.model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 10p 900n 0 50p
+tran 10p 1500n 0 50p
 let vdiff = v(outp) - v(outn)
 wrdata step.dat vdiff
 .endc

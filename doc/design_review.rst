@@ -78,9 +78,10 @@ them eased a requirement.
      - A start-up record of 3 us can never report more than 3 us against a 5 us limit, and a
        band around the record's own end passes a circuit stuck at a rail.
      - the startup row could not fail
-     - The record runs well past the limit, and the reference is not the record's end (see
-       ``doc/design_notes.md``).
-     - ``startup``
+     - The ramped run lasts 7 us, and each quantity is sampled once a period and held to a 1%
+       band around the last sample of a settled run of the same circuit in the same deck, so a
+       stuck or unfinished start-up fails.
+     - ``startup``, and the stuck-rail and 3% cases of the start-up tests
    * - R11
      - A line fitted between 40 and 60 ns absorbs a settling tail of tens of ns (0.3% with
        30 ns reads as 0.04% instead of 0.15%).

@@ -55,8 +55,7 @@ that both outputs saturated near 80 to 100 uA, because the output cascodes ran o
 the limit to 150 uA. The output legs were then doubled (finger counts 2, 2, 2, 4, 6 for M12, MC2, M6,
 M8, M10) with four-times cascodes, which gives 240 uA. The first-stage load R1/R2 was cut from
 22 um to 10 um of rppd to keep the hold-loop margin at 65 degrees, since the doubled output stage
-raised the unity-gain frequency to 260 MHz. The step bench now gives 207 and 213 V/us at tt. The slow
-corners still miss (142 V/us at ss_hot), which is listed as pending.
+raised the unity-gain frequency to 260 MHz. The slow corners still miss at ss_hot, which is listed as pending.
 
 ## Held error at ss_cold from an unsettled common mode
 
@@ -77,3 +76,48 @@ and the same sample then trims to 67 dB at code 50.
 The open-loop ac bench and three mismatch samples of the trim search stopped with "timestep too
 small" in the operating point. Every ac bench now gives .nodeset values for the bias nodes and the
 outputs.
+
+## Bootstrap switch: oxide stress at the phase edges
+
+The first bootstrap drew the gate charge from the boost capacitor while its bottom plate floated,
+so the bottom plate fell to -0.31 V and M7 saw 1.5 V. The gate is now precharged from vdd through
+the cascode M8 (by M11), and a 0.2u device (M10) lifts the bottom plate from a at the ph edge. A 1u
+M10 lifted the plate before the gate had charged and put 1.45 V on M4, so it stays at 0.2u. With the
+precharge device fed straight to the gate, it saw 1.9 V when ph fell with the gate still boosted, so
+it sits on the stack node below M8. At ss_cold M5's gate lagged the bottom plate at high input, and
+M12 now ties it to the bottom plate once the gate is boosted. The block bench still shows 31 to 55 mV
+above VDD for a moment at the phase edges.
+
+## Clock complements lagging their phases
+
+With buf_2 complements, p1b and p2b lagged the loaded phase drivers by 40 to 50 ps, which raised the
+bootstrap overshoot. The drivers are inv_8 and buf_8 on p1 and inv_4 and buf_8 on p2, which keeps
+the skew at 17 ps or less at tt.
+
+## Latch: threshold kickback and hysteresis
+
+The input pair kicked thp down by up to 165 mV through its 1 kOhm source, which gave more than 20 mV
+of offset at the 0.36 V threshold. A 1 pF cap_cmim on each threshold input matches the 1 pF hold
+load on the other pair, so the two kicks cancel and the trip point is within 1 mV. NAND gates wired
+straight to the StrongARM outputs loaded them by the state that they held, and the decision followed
+the previous state for inputs within 8 mV. Two equal inv_1 buffers now feed a NOR SR latch. At
+ss_cold the regeneration took 950 ps, and lengthening the cross-coupled NMOS to 0.2u (lower VT
+through the reverse short-channel effect) with a wider input pair brought it to 715 ps.
+
+## Latch: mismatch offset and common-mode sensitivity
+
+At the 0.36 to 0.44 V thresholds the low-side input devices are below threshold, so each side rests
+on one device and a threshold shift moves the trip point by about 1.9 times its size. A block-level
+mismatch run of 60 samples at tt gave a sigma of about 10 mV, and a 10 mV difference between the
+held-output and threshold common modes moves the trip point by about 19 mV. Larger input devices
+cut the offset but raised the kickback to 10 to 19 mV and gave wrong decisions at ss_cold, so the
+sizing stays. The test mode, which is not built yet, must set its thresholds about the held
+output's common mode.
+
+## Slew reading moved with an unsettled common mode
+
+With four warm-up periods, the step bench read 184 V/us at tt when the CMFB node started at the
+CMFB reference and 203 V/us when it started at a fixed 0.41 V. The common mode had not settled by the
+first stretched hold, and the output cascodes' headroom, so the slew current, follows it. The step
+and hold benches now run sixteen ordinary periods first, and the sfdr bench sixteen warm-up periods.
+Both starting points then give 222 V/us at tt.
