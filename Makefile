@@ -23,6 +23,7 @@ test: netlists
 
 run: netlists
 	signoff sim signoff/hokamp.toml hold --corner tt
+	grep '^sample' build/signoff/hokamp.sim.hold/spec/hold/tt/run.log
 
 clean:
 	rm -rf build

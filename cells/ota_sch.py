@@ -56,11 +56,10 @@ for bit in range(6):
     device("nmos", f"MI{bit}n", x, 2100, {"d": f"trimb{bit}", "g": f"trim{bit}", "s": "vss"}, **switch)
     device("pmos", f"MI{bit}p", x, 2300, {"s": "vdd", "g": f"trim{bit}", "d": f"trimb{bit}"}, w="0.6u", l="0.13u")
 
-# class-AB output stage, after equation (4) of the booster paper
+# class-AB output stage, after equation (4) of "A Novel CMRR Enhancement Technique in Fully-Differential Class-AB OTAs"
 # every ratio is set by finger counts of one 2u/0.5u nmos and one 2u/0.2u pmos finger
 pull_down, cmfb_share, mirror_in, mirror_diode, mirror_out = 2, 2, 2, 4, 6
 ncas_fingers, pcas_fingers = 8, 12
-nfinger = dict(l="0.5u")
 nunit = "2u/0.5u fingers, ratioed to the M3 finger"
 
 

@@ -49,7 +49,33 @@ OTAs" (Sabour, Ramezan Pour and Yavari, section III). Every device is sg13_lv, f
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `make test` run (`signoff run signoff/hokamp.toml`) of this
+revision, on the schematic netlists with estimated wire loads. No layout is drawn yet, so none is
+extracted. CMRR is the worst of 30 fixed-seed mismatch samples at tt after the trim search, and the
+untrimmed figure of the same samples runs from 23.5 to 50.3 dB (trim codes 17 to 50). Power counts
+the whole supply current with the test mode on, the 10 uA bench current and its mirror included.
+Rows still open, with their reasons, are in `signoff/pending`.
+
+| Row | Specification | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| Differential DC gain | ≥ 45 dB | 55.12 | 51.68 | 57.08 | 57.26 | `ota_ac` | schematic |
+| Unity-gain frequency, 1 pF per output | ≥ 120 MHz | 217.6 | 169.2 | 244 | 267.6 | `ota_ac` | schematic |
+| Hold-loop phase margin | ≥ 60 deg | 65.56 | 67.95 | 60.64 | 63.99 | `loop_ac` | schematic |
+| CMFB-loop phase margin | ≥ 45 deg | 89.21 | 90.08 | 89.5 | 88.81 | `loop_ac` | schematic |
+| Booster inversion gain | -1.1 to -0.9 | -0.9699 | -0.9687 | -0.9716 | -0.9691 | `booster` | schematic |
+| Replica gm over input-pair gm | 0.9 to 1.1 | 1.039 | 1.032 | 1.037 | 1.05 | `booster` | schematic |
+| Slew rate, rising | ≥ 200 V/us | 222.4 | 175.7 | 253.4 | 266.3 | `step` | schematic |
+| Slew rate, falling | ≥ 200 V/us | 222.4 | 175.7 | 253.1 | 266.5 | `step` | schematic |
+| Step error 20 ns after the hold edge | ≤ 0.1 % | 0.01612 | 0.008386 | 0.01944 | 0.02859 | `step` | schematic |
+| SFDR, 0.8 Vppd at 1.09375 MHz, 128 samples | ≥ 60 dB | 75.33 | 63.4 | 71.29 | 82.63 | `sfdr` | schematic |
+| Held error, eight samples | ≤ 8 mV | 1.641 | 2.409 | 1.216 | 1.511 | `hold` | schematic |
+| Start-up after a 1 us supply ramp | ≤ 5 us | 1.397 | 1.447 | 1.397 | 1.397 | `startup` | schematic |
+| DC CMRR, worst of 30 trimmed mismatch samples | ≥ 50 dB | 54.38 | | | | `ota_cmrr` | schematic |
+| Supply power at 1.2 V | ≤ 1.2 mW | 0.8654 | | | | `sfdr` | schematic |
+
+The slew rate at ss_hot misses its limit and is pending. The test mode, the model, the sequencer
+and its flow are not built yet, so their rows are not measured. The hold-loop figure at ss_cold
+(60.6 degrees) and the worst CMRR sample (54.4 dB) pass with little margin.
 
 ## Use
 
@@ -63,7 +89,7 @@ list in `signoff/pending`.
 | `make run` | netlists the cells and simulates the whole circuit at tt, printing each held sample against its sampled input |
 | `make test` | netlists the cells, runs the measurement tests, then `signoff run signoff/hokamp.toml` on every corner |
 
-`bash .ci/run` installs what the tests use and runs `make test`.
+`bash .ci/run` installs what the tests use and runs `make test`. A whole `make test` took 12 minutes on 8 cores.
 
 ## Documents
 
