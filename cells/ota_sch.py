@@ -22,7 +22,7 @@ for index in range(8):
     device("pmos", f"M16_{index}", x, 600, {"s": "vdd", "g": "vrep", "d": "b"}, **unit)
 
 # sinks and differential load
-load_length = 10
+load_length = 6
 device("nmos", "M3", 1300, 0, {"d": "a", "g": "c", "s": "vss"}, "8 fingers carry M1 plus M15 current", w="16u", l="0.5u", ng=8)
 device("nmos", "M4", 1300, 200, {"d": "b", "g": "c", "s": "vss"}, w="16u", l="0.5u", ng=8)
 device("rppd", "R1", 1500, 0, {"p": "a", "m": "c"}, "sets A1 and keeps the pole at A above 3x crossover", w="1e-6", l=f"{load_length}e-6")
@@ -58,8 +58,8 @@ for bit in range(6):
 
 # class-AB output stage, after equation (4) of "A Novel CMRR Enhancement Technique in Fully-Differential Class-AB OTAs"
 # every ratio is set by finger counts of one 2u/0.5u nmos and one 2u/0.2u pmos finger
-pull_down, cmfb_share, mirror_in, mirror_diode, mirror_out = 2, 2, 2, 4, 6
-ncas_fingers, pcas_fingers = 8, 12
+pull_down, cmfb_share, mirror_in, mirror_diode, mirror_out = 3, 3, 3, 6, 9
+ncas_fingers, pcas_fingers = 12, 18
 nunit = "2u/0.5u fingers, ratioed to the M3 finger"
 
 

@@ -121,3 +121,21 @@ CMFB reference and 203 V/us when it started at a fixed 0.41 V. The common mode h
 first stretched hold, and the output cascodes' headroom, so the slew current, follows it. The step
 and hold benches now run sixteen ordinary periods first, and the sfdr bench sixteen warm-up periods.
 Both starting points then give 222 V/us at tt.
+
+## Slew rate at ss_hot
+
+With the common mode settled, the slew rate at ss_hot was 175.7 V/us against 200 V/us, while tt gave
+222 V/us. At 85 C and 1.08 V the swing of A and B, which is R1 times the imbalance current, no longer
+drives M6 and M12 hard enough, and the output legs pass only about 175 uA. Scaling the output legs
+by 1.5 (finger counts 3, 3, 3, 6, 9 with 12- and 18-finger cascodes) with R1 at 8 um of rppd cut the
+hold-loop margin to 55 degrees at ss_cold, so R1 went down to 6 um (about 1.6 kOhm). That gives
+201.5 V/us at ss_hot and keeps the margin at 64 degrees at ss_cold, at the cost of 3.7 dB of gain
+(48.0 dB at ss_hot) and 0.13 mW. SFDR at ss_hot falls to 60.4 dB, so both rows now pass with little
+margin.
+
+## Phase margin read at the wrong crossing
+
+The loop_ac bench reported 269.6 degrees at ss_hot. The hold loop is shunted at low frequencies by
+R3 and R4 across the top plates, so its gain rises through 0 dB near a few kHz before it falls
+through 0 dB at the crossover. The measurement took the first crossing. It now takes the last one,
+and ss_hot reads 71 degrees.
