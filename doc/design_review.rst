@@ -29,8 +29,8 @@ them eased a requirement.
      - A first-stage gain of 5 puts the pole at A and B too close to the hold-loop crossover, and
        the margin drops below 60 degrees.
      - fatal to phase_margin
-     - A1 is held near 2.5 (R1 = R2 = 2.7 kOhm of rppd), and the gain comes from cascoded
-       output legs. The PMOS mirror runs at L = 0.2 um to keep its pole high.
+     - A1 is held near 1.5 (R1 = R2 = 6 um of 1 um rppd, about 1.6 kOhm), and the gain comes from
+       cascoded output legs. The PMOS mirror runs at L = 0.2 um to keep its pole high.
      - ``loop_ac`` (``pm_deg``)
    * - R3
      - The feedback factor is near 0.76 once the M1 gate, its Miller term and the sense

@@ -50,32 +50,32 @@ OTAs" (Sabour, Ramezan Pour and Yavari, section III). Every device is sg13_lv, f
 ## Results
 
 Every figure below comes from one `make test` run (`signoff run signoff/hokamp.toml`) of this
-revision, on the schematic netlists with estimated wire loads. No layout is drawn yet, so none is
-extracted. CMRR is the worst of 30 fixed-seed mismatch samples at tt after the trim search, and the
-untrimmed figure of the same samples runs from 23.5 to 50.3 dB (trim codes 17 to 50). Power counts
+revision, on the schematic netlists with estimated wire loads. No layout is drawn yet, so nothing is
+extracted. CMRR is the worst of 30 fixed-seed mismatch samples at tt after the trim search. The
+untrimmed figure of the same samples runs from 21.5 to 68.7 dB (trim codes 17 to 54). Power counts
 the whole supply current with the test mode on, the 10 uA bench current and its mirror included.
-Rows still open, with their reasons, are in `signoff/pending`.
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| Differential DC gain | ≥ 45 dB | 55.12 | 51.68 | 57.08 | 57.26 | `ota_ac` | schematic |
-| Unity-gain frequency, 1 pF per output | ≥ 120 MHz | 217.6 | 169.2 | 244 | 267.6 | `ota_ac` | schematic |
-| Hold-loop phase margin | ≥ 60 deg | 65.56 | 67.95 | 60.64 | 63.99 | `loop_ac` | schematic |
-| CMFB-loop phase margin | ≥ 45 deg | 89.21 | 90.08 | 89.5 | 88.81 | `loop_ac` | schematic |
+| Differential DC gain | ≥ 45 dB | 51.5 | 48.05 | 53.54 | 53.66 | `ota_ac` | schematic |
+| Unity-gain frequency, 1 pF per output | ≥ 120 MHz | 218.6 | 168.8 | 249.2 | 270.2 | `ota_ac` | schematic |
+| Hold-loop phase margin | ≥ 60 deg | 68.75 | 71.06 | 64.08 | 67.14 | `loop_ac` | schematic |
+| CMFB-loop phase margin | ≥ 45 deg | 88.48 | 89.1 | 88.62 | 88.29 | `loop_ac` | schematic |
 | Booster inversion gain | -1.1 to -0.9 | -0.9699 | -0.9687 | -0.9716 | -0.9691 | `booster` | schematic |
 | Replica gm over input-pair gm | 0.9 to 1.1 | 1.039 | 1.032 | 1.037 | 1.05 | `booster` | schematic |
-| Slew rate, rising | ≥ 200 V/us | 222.4 | 175.7 | 253.4 | 266.3 | `step` | schematic |
-| Slew rate, falling | ≥ 200 V/us | 222.4 | 175.7 | 253.1 | 266.5 | `step` | schematic |
-| Step error 20 ns after the hold edge | ≤ 0.1 % | 0.01612 | 0.008386 | 0.01944 | 0.02859 | `step` | schematic |
-| SFDR, 0.8 Vppd at 1.09375 MHz, 128 samples | ≥ 60 dB | 75.33 | 63.4 | 71.29 | 82.63 | `sfdr` | schematic |
-| Held error, eight samples | ≤ 8 mV | 1.641 | 2.409 | 1.216 | 1.511 | `hold` | schematic |
-| Start-up after a 1 us supply ramp | ≤ 5 us | 1.397 | 1.447 | 1.397 | 1.397 | `startup` | schematic |
-| DC CMRR, worst of 30 trimmed mismatch samples | ≥ 50 dB | 54.38 | | | | `ota_cmrr` | schematic |
-| Supply power at 1.2 V | ≤ 1.2 mW | 0.8654 | | | | `sfdr` | schematic |
+| Slew rate, rising | ≥ 200 V/us | 256 | 201.5 | 305.6 | 308 | `step` | schematic |
+| Slew rate, falling | ≥ 200 V/us | 255.9 | 201.4 | 305.1 | 308.2 | `step` | schematic |
+| Step error 20 ns after the hold edge | ≤ 0.1 % | 0.01237 | 0.004624 | 0.02434 | 0.02296 | `step` | schematic |
+| SFDR, 0.8 Vppd at 1.09375 MHz, 128 samples | ≥ 60 dB | 73.58 | 60.4 | 68.92 | 84.28 | `sfdr` | schematic |
+| Held error, eight samples | ≤ 8 mV | 2.11 | 3.268 | 1.567 | 1.861 | `hold` | schematic |
+| Start-up after a 1 us supply ramp | ≤ 5 us | 1.397 | 1.397 | 1.347 | 1.397 | `startup` | schematic |
+| DC CMRR, worst of 30 trimmed mismatch samples | ≥ 50 dB | 54.03 | | | | `ota_cmrr` | schematic |
+| Supply power at 1.2 V | ≤ 1.2 mW | 0.9924 | | | | `sfdr` | schematic |
 
-The slew rate at ss_hot misses its limit and is pending. The test mode, the model, the sequencer
-and its flow are not built yet, so their rows are not measured. The hold-loop figure at ss_cold
-(60.6 degrees) and the worst CMRR sample (54.4 dB) pass with little margin.
+Every binding row that has a bench is met at every corner on the schematic, but the slew rate
+(201.5 V/us) and SFDR (60.4 dB) at ss_hot pass with little margin. The test mode, the model, the
+sequencer and its flow are not built yet, so their rows are not measured. Rows still open, with
+their reasons, are in `signoff/pending`.
 
 ## Use
 

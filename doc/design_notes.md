@@ -55,7 +55,8 @@ that both outputs saturated near 80 to 100 uA, because the output cascodes ran o
 the limit to 150 uA. The output legs were then doubled (finger counts 2, 2, 2, 4, 6 for M12, MC2, M6,
 M8, M10) with four-times cascodes, which gives 240 uA. The first-stage load R1/R2 was cut from
 22 um to 10 um of rppd to keep the hold-loop margin at 65 degrees, since the doubled output stage
-raised the unity-gain frequency to 260 MHz. The slow corners still miss at ss_hot, which is listed as pending.
+raised the unity-gain frequency to 260 MHz. The slow corner ss_hot still missed, which the entry
+on the slew rate at ss_hot below takes up.
 
 ## Held error at ss_cold from an unsettled common mode
 
