@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota cmfb bootstrap sampler latch clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff run clean
+.PHONY: all netlists test run clean
 
 all: netlists
 

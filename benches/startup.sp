@@ -1,7 +1,7 @@
 * startup: supply ramp from zero with the clock running, against a settled run of the same circuit
 .include whole_circuit.spice
 
-* the first run holds the supply at vdd, the second ramps it from zero in 1 us
+* supply: the first run holds it at vdd, the second ramps it from zero in 1 us, test mode off
 vdd vdd 0 pwl(0 {vdd} 30u {vdd})
 rten ten 0 1k
 
