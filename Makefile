@@ -2,8 +2,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota cmfb bootstrap sampler latch clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := cmfb
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists test run clean
+.PHONY: all netlists layout rules test run clean
 
 all: netlists
 
@@ -17,8 +21,21 @@ build/netlist/%.spice: cells/%.sch
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
 
-test: netlists
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
+test: netlists layout
 	python3 -m pytest -q tests
+	$(MAKE) rules
+	signoff run signoff/cmfb.toml
 	signoff run signoff/hokamp.toml
 
 run: netlists

@@ -72,18 +72,3 @@ C {lab_pin.sym} 1220 420 0 1 {name=l37 lab=r2t}
 C {lab_pin.sym} 1180 450 0 0 {name=l38 lab=p1}
 C {lab_pin.sym} 1220 480 0 1 {name=l39 lab=vcmc}
 C {lab_pin.sym} 1220 450 0 1 {name=l40 lab=vss}
-C {capa.sym} 0 600 0 0 {name=Cw_vcmc m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 570 0 1 {name=l41 lab=vcmc}
-C {lab_pin.sym} 0 630 0 1 {name=l42 lab=vss}
-C {capa.sym} 100 600 0 0 {name=Cw_r1t m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 570 0 1 {name=l43 lab=r1t}
-C {lab_pin.sym} 100 630 0 1 {name=l44 lab=vss}
-C {capa.sym} 200 600 0 0 {name=Cw_r1b m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 570 0 1 {name=l45 lab=r1b}
-C {lab_pin.sym} 200 630 0 1 {name=l46 lab=vss}
-C {capa.sym} 300 600 0 0 {name=Cw_r2t m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 570 0 1 {name=l47 lab=r2t}
-C {lab_pin.sym} 300 630 0 1 {name=l48 lab=vss}
-C {capa.sym} 400 600 0 0 {name=Cw_r2b m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 570 0 1 {name=l49 lab=r2b}
-C {lab_pin.sym} 400 630 0 1 {name=l50 lab=vss}
