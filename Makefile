@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota cmfb bootstrap sampler latch clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := cmfb
+DRAWN := cmfb ota
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
@@ -28,6 +28,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
@@ -36,6 +37,7 @@ test: netlists layout
 	python3 -m pytest -q tests
 	$(MAKE) rules
 	signoff run signoff/cmfb.toml
+	signoff run signoff/ota.toml
 	signoff run signoff/hokamp.toml
 
 run: netlists

@@ -82,13 +82,4 @@ device("pmos", "M9", 1700, 1500, {"s": "vdd", "g": "m7", "d": "x9"}, l="0.2u", *
 device("pmos", "M10c", 1900, 1300, {"s": "x10", "g": "vcasp", "d": "outp"}, "wide so it passes the slew current", l="0.3u", **fingers(pcas_fingers))
 device("pmos", "M9c", 1900, 1500, {"s": "x9", "g": "vcasp", "d": "outn"}, l="0.3u", **fingers(pcas_fingers))
 
-# estimated wire loads
-loads = {"a": "12f", "b": "12f", "c": "3f", "s": "20f", "vrep": "10f", "n17": "2f", "x9": "3f", "x10": "3f",
-         "x11": "3f", "x12": "3f", "m7": "4f", "m8": "4f"}
-loads.update({f"g15_{bit}": "1f" for bit in range(6)})
-loads.update({f"g16_{bit}": "1f" for bit in range(6)})
-loads.update({f"trimb{bit}": "1f" for bit in range(6)})
-for index, (net, value) in enumerate(loads.items()):
-    sheet.wire_load(f"Cw_{net}", 2600 + (index % 6) * 100, 900 + (index // 6) * 150, net, value)
-
 sheet.write()
