@@ -7,7 +7,7 @@ DRAWN := cmfb ota
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules test run clean
+.PHONY: all netlists layout rules pictures test run clean
 
 all: netlists
 
@@ -32,6 +32,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
+pictures: layout
+	for cell in $(DRAWN); do klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
 
 test: netlists layout
 	python3 -m pytest -q tests

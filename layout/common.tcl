@@ -21,7 +21,7 @@ proc vwire {layer x y1 y2 {width 0.3}} {
 
 # stacked vias from metal level "from" up to level "to" (6 is TopMetal1), each cut with
 # pads wide enough for the end-of-line enclosure
-proc stack {x y from to} {
+proc stack {x y from to {half 0.2}} {
     for {set level $from} {$level < $to} {incr level} {
         if {$level == 5} {
             rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
@@ -29,9 +29,10 @@ proc stack {x y from to} {
         }
         set upper [expr {$level + 1}]
         foreach layer [list metal$level metal$upper] {
-            rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            rect $layer [expr {$x - $half}] [expr {$y - 0.2}] [expr {$x + $half}] [expr {$y + 0.2}]
         }
-        rect via$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        set cut [expr {min(0.15, $half - 0.01)}]
+        rect via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
     }
 }
 
@@ -159,13 +160,17 @@ proc mos {name type x y w l nf dir gate_channel sd_channel nets} {
     set own_contact [expr {$l < 0.2 && $nf == 1}]
     place $name $type $x $y w $w l $l nf $nf topc [expr {$dir eq "up" && !$own_contact}] \
         botc [expr {$dir ne "up" && !$own_contact}] \
-        conn_gates [expr {!$narrow}] viagate 0 polycov [expr {$narrow && $l > 1 ? 40 : 100}]
+        conn_gates [expr {!$narrow}] viagate 0 viasrc 0 viadrn 0 polycov [expr {$narrow && $l > 1 ? 40 : 100}]
     set p [pitch_of $w $l]
     set sd_y [expr {$y - $sign * 0.095}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [dict get $nets [expr {$k % 2 ? "s" : "d"}]]
         set contact_x [expr {$x + ($k - $nf / 2.0) * $p}]
-        climb $sd_channel $net $contact_x $sd_y
+        # drain and source strips stay on metal1 and leave by one via at their channel end,
+        # which keeps the coupling between the strips low
+        set end_y [expr {$sd_y - $sign * max(0.0, $w / 2.0 - 0.2)}]
+        stack $contact_x $end_y 1 2 [expr {$p < 0.8 ? 0.15 : 0.2}]
+        climb $sd_channel $net $contact_x $end_y
         if {$w <= 0.6} {
             vwire metal1 $contact_x [expr {$sd_y + $sign * 0.05}] [expr {$sd_y - $sign * 0.4}] 0.2
         }

@@ -12,7 +12,7 @@ set pcas_fingers 18
 load ota
 box 0 0 0 0
 set cursor 0.0
-set supply_x 53.0
+set supply_x 57.0
 
 # trim switches: per bit, a column each for MS15, MI and MS16, pmos above nmos
 set bit_x {}
@@ -128,17 +128,23 @@ channel trim_top {{a b} tie_p}
 row p down trim_top trim_middle [trim_pair 5 b 16]
 channel trim_middle {{g15_5 g16_5} {g15_4 g16_4}}
 row p up trim_middle trim_bottom [trim_pair 4 "" 16]
-# the small bits sit on the contact grid of the row above, so both rows share one drain track
+# the small bits sit on the contact grid of the row above, so both rows share one drain track;
+# each starts one contact after the last, and its drain and source swap to keep the grid's order
 set trim_pitch [pitch_of 0.16 2.5]
 set items {}
 set position 0
 foreach bit {3 2 1 0} {
     set fingers [expr {1 << $bit}]
     set offset [expr {0.8 + ($position + $fingers / 2.0) * $trim_pitch}]
-    set outer [expr {$fingers % 2 ? {d tie_p s a} : {d a s tie_p}}]
-    lappend items [list mos MT15_$bit sg13_lv_pmos [expr {-$offset}] 0.16 2.5 $fingers [concat $outer g g15_$bit]]
-    lappend items [list mos MT16_$bit sg13_lv_pmos $offset 0.16 2.5 $fingers [list d b s tie_p g g16_$bit]]
-    incr position [expr {$fingers + 2 - $fingers % 2}]
+    set even [expr {$position % 2 == 0}]
+    set inner_is_drain [expr {$fingers % 2 == 0}]
+    set left [expr {$even == $inner_is_drain ? {a tie_p} : {tie_p a}}]
+    set right [expr {$even ? {b tie_p} : {tie_p b}}]
+    lappend items [list mos MT15_$bit sg13_lv_pmos [expr {-$offset}] 0.16 2.5 $fingers \
+        [list d [lindex $left 0] s [lindex $left 1] g g15_$bit]]
+    lappend items [list mos MT16_$bit sg13_lv_pmos $offset 0.16 2.5 $fingers \
+        [list d [lindex $right 0] s [lindex $right 1] g g16_$bit]]
+    incr position [expr {$fingers + 1}]
 }
 channel trim_bottom {{a b} tie_p}
 row p down trim_bottom trim_gates $items
