@@ -1,13 +1,22 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# output-stage finger counts, as in cells/ota_sch.py
+# sinks, loads and output stage as in cells/ota_sch.py: 2u fingers per device and their lengths
+set sink_fingers 8
+set sink_length 0.5
+set load_length 6
 set pull_down 3
+set pull_down_length 0.5
 set cmfb_share 3
+set cmfb_length 0.5
 set mirror_in 3
+set mirror_in_length 0.5
 set mirror_diode 6
 set mirror_out 9
+set mirror_length 0.2
 set ncas_fingers 12
+set ncas_length 0.3
 set pcas_fingers 18
+set pcas_length 0.3
 
 load ota
 box 0 0 0 0
@@ -151,31 +160,32 @@ row p down trim_bottom trim_gates $items
 set well_bottom [expr {$cursor + 0.2}]
 
 # sinks M3/M4 interdigitated, loads R1/R2 between them, dummies at the ends
-set sink_pattern {X A B B A A B B A RX R1 R2 RX A B B A A B B A X}
-set sink_x [pack [lrepeat [llength $sink_pattern] [mos_width 2 0.5 1]] 0.3]
+set groups [lrepeat [expr {$sink_fingers / 4}] A B B A]
+set sink_pattern [list X {*}$groups RX R1 R2 RX {*}$groups X]
+set sink_x [pack [lrepeat [llength $sink_pattern] [mos_width 2 $sink_length 1]] 0.3]
 set items {}
 set count {A 0 B 0}
 set dummy 0
 foreach letter $sink_pattern x $sink_x {
     switch $letter {
         X {
-            lappend items [list mos XS_$dummy sg13_lv_nmos $x 2 0.5 1 {d tie_n s tie_n g tie_n}]
+            lappend items [list mos XS_$dummy sg13_lv_nmos $x 2 $sink_length 1 {d tie_n s tie_n g tie_n}]
             incr dummy
         }
         RX {
-            lappend items [list res R_dummy_load$dummy $x 1 6 tie_n tie_n]
+            lappend items [list res R_dummy_load$dummy $x 1 $load_length tie_n tie_n]
             incr dummy
         }
         R1 {
-            lappend items [list res R1 $x 1 6 c a]
+            lappend items [list res R1 $x 1 $load_length c a]
         }
         R2 {
-            lappend items [list res R2 $x 1 6 c b]
+            lappend items [list res R2 $x 1 $load_length c b]
         }
         default {
             set device [expr {$letter eq "A" ? "M3" : "M4"}]
             set drain [expr {$letter eq "A" ? "a" : "b"}]
-            lappend items [list mos ${device}_[dict get $count $letter] sg13_lv_nmos $x 2 0.5 1 [list d $drain s tie_n g c]]
+            lappend items [list mos ${device}_[dict get $count $letter] sg13_lv_nmos $x 2 $sink_length 1 [list d $drain s tie_n g c]]
             dict incr count $letter
         }
     }
@@ -184,8 +194,8 @@ channel trim_gates {g15_3 g16_3 g15_2 g16_2 g15_1 g16_1 g15_0 g16_0 c tie_n}
 row n up trim_gates sinks $items
 
 # class-AB output stage, outp side left and outn side right
-set output_widths [list [mos_width 2 0.3 $ncas_fingers] [mos_width 2 0.5 $cmfb_share] \
-    [mos_width 2 0.5 $pull_down] [mos_width 2 0.5 $mirror_in]]
+set output_widths [list [mos_width 2 $ncas_length $ncas_fingers] [mos_width 2 $cmfb_length $cmfb_share] \
+    [mos_width 2 $pull_down_length $pull_down] [mos_width 2 $mirror_in_length $mirror_in]]
 set half_width [expr {[tcl::mathop::+ {*}$output_widths] + 2.4}]
 set left [pack $output_widths 0.8 [expr {-($half_width / 2.0 + 0.6)}]]
 set right [lreverse [lmap x $left {expr {-$x}}]]
@@ -193,16 +203,17 @@ lassign $left x12c xc2 x12 x6
 lassign $right x5 x11 xc1 x11c
 channel sinks {a b tie_n {x12 x11} {outp outn} {m8 m7}}
 row n down sinks output_gates [list \
-    [list mos M6 sg13_lv_nmos $x6 2 0.5 $mirror_in {d m8 s tie_n g b}] \
-    [list mos M12 sg13_lv_nmos $x12 2 0.5 $pull_down {d x12 s tie_n g a}] \
-    [list mos MC2 sg13_lv_nmos $xc2 2 0.5 $cmfb_share {d x12 s tie_n g vcmc}] \
-    [list mos M12c sg13_lv_nmos $x12c 2 0.3 $ncas_fingers {d outp s x12 g vcasn}] \
-    [list mos M11c sg13_lv_nmos $x11c 2 0.3 $ncas_fingers {d outn s x11 g vcasn}] \
-    [list mos MC1 sg13_lv_nmos $xc1 2 0.5 $cmfb_share {d x11 s tie_n g vcmc}] \
-    [list mos M11 sg13_lv_nmos $x11 2 0.5 $pull_down {d x11 s tie_n g b}] \
-    [list mos M5 sg13_lv_nmos $x5 2 0.5 $mirror_in {d m7 s tie_n g a}]]
+    [list mos M6 sg13_lv_nmos $x6 2 $mirror_in_length $mirror_in {d m8 s tie_n g b}] \
+    [list mos M12 sg13_lv_nmos $x12 2 $pull_down_length $pull_down {d x12 s tie_n g a}] \
+    [list mos MC2 sg13_lv_nmos $xc2 2 $cmfb_length $cmfb_share {d x12 s tie_n g vcmc}] \
+    [list mos M12c sg13_lv_nmos $x12c 2 $ncas_length $ncas_fingers {d outp s x12 g vcasn}] \
+    [list mos M11c sg13_lv_nmos $x11c 2 $ncas_length $ncas_fingers {d outn s x11 g vcasn}] \
+    [list mos MC1 sg13_lv_nmos $xc1 2 $cmfb_length $cmfb_share {d x11 s tie_n g vcmc}] \
+    [list mos M11 sg13_lv_nmos $x11 2 $pull_down_length $pull_down {d x11 s tie_n g b}] \
+    [list mos M5 sg13_lv_nmos $x5 2 $mirror_in_length $mirror_in {d m7 s tie_n g a}]]
 
-set output_widths [list [mos_width 2 0.3 $pcas_fingers] [mos_width 2 0.2 $mirror_out] [mos_width 2 0.2 $mirror_diode]]
+set output_widths [list [mos_width 2 $pcas_length $pcas_fingers] [mos_width 2 $mirror_length $mirror_out] \
+    [mos_width 2 $mirror_length $mirror_diode]]
 set half_width [expr {[tcl::mathop::+ {*}$output_widths] + 1.6}]
 set left [pack $output_widths 0.8 [expr {-($half_width / 2.0 + 0.6)}]]
 set right [lreverse [lmap x $left {expr {-$x}}]]
@@ -210,12 +221,12 @@ lassign $left x10c x10 x8
 lassign $right x7 x9 x9c
 channel output_gates {a b vcmc vcasn {m8 m7} vcasp}
 row p up output_gates mirrors [list \
-    [list mos M8 sg13_lv_pmos $x8 2 0.2 $mirror_diode {d m8 s tie_p g m8}] \
-    [list mos M10 sg13_lv_pmos $x10 2 0.2 $mirror_out {d x10 s tie_p g m8}] \
-    [list mos M10c sg13_lv_pmos $x10c 2 0.3 $pcas_fingers {d outp s x10 g vcasp}] \
-    [list mos M9c sg13_lv_pmos $x9c 2 0.3 $pcas_fingers {d outn s x9 g vcasp}] \
-    [list mos M9 sg13_lv_pmos $x9 2 0.2 $mirror_out {d x9 s tie_p g m7}] \
-    [list mos M7 sg13_lv_pmos $x7 2 0.2 $mirror_diode {d m7 s tie_p g m7}]]
+    [list mos M8 sg13_lv_pmos $x8 2 $mirror_length $mirror_diode {d m8 s tie_p g m8}] \
+    [list mos M10 sg13_lv_pmos $x10 2 $mirror_length $mirror_out {d x10 s tie_p g m8}] \
+    [list mos M10c sg13_lv_pmos $x10c 2 $pcas_length $pcas_fingers {d outp s x10 g vcasp}] \
+    [list mos M9c sg13_lv_pmos $x9c 2 $pcas_length $pcas_fingers {d outn s x9 g vcasp}] \
+    [list mos M9 sg13_lv_pmos $x9 2 $mirror_length $mirror_out {d x9 s tie_p g m7}] \
+    [list mos M7 sg13_lv_pmos $x7 2 $mirror_length $mirror_diode {d m7 s tie_p g m7}]]
 channel mirrors {tie_p {x10 x9} {outp outn} {m8 m7}}
 draw_rows
 
