@@ -140,3 +140,47 @@ The loop_ac bench reported 269.6 degrees at ss_hot. The hold loop is shunted at 
 R3 and R4 across the top plates, so its gain rises through 0 dB near a few kHz before it falls
 through 0 dB at the crossover. The measurement took the first crossing. It now takes the last one,
 and ss_hot reads 71 degrees.
+
+## CMFB sense capacitors loaded unequally by their wiring
+
+The first cmfb layout ran every port track to the left edge, so the vcmc track ran beside outp for
+its whole length. The extraction gave 5.3 fF from outn to vcmc and 1.1 fF from outp, an imbalance of
+about 3% of the 150 fF sense capacitors, which turns part of the differential output into a
+common-mode error. The two sides now share their tracks left and right of the centre line, outn
+leaves on the right edge, and vcmc leaves on metal4 between the sense capacitors. Both outputs now
+see 2.16 fF to vcmc.
+
+## CMFB bench error at ss_hot from a differential output in sample
+
+The cmfb_cm bench first held its outputs 0.4 V apart in both phases and gave a settled common-mode
+error of 14.6 mV at ss_hot. With outp near 0.74 V at 1.08 V the sample switch MS5 has 0.34 V of gate
+drive and does not settle. The circuit shorts its outputs in sample, so the bench amplifier now
+applies the differential only in hold. The error is 4.2, 2.8 and 7.3 mV at tt, ss_hot and ff_cold
+on the extracted cmfb (signoff run of signoff/cmfb.toml).
+
+## Magic device generator errors on short and narrow gates
+
+On the 0.13 um switches the generator's gate contact sits 0.12 um from the drain and source metal,
+and on the 0.16 um trim fingers its metal1 is below the minimum area and its gate strap runs past
+the contacts. Short single gates now get a poly extension to a contact of their own, trim fingers
+take a 40% poly contact and a strap drawn below the gates, and every contact of a device 0.6 um or
+narrower gets a metal1 pad. Magic's DRC and the kit deck are both clean on the ota.
+
+## Resistors missing from the ota extraction
+
+The first LVS of the ota found no rppd at all. Magic writes its GDS without EXTBlock (111/0), and a
+poly resistor without it is read back as plain poly. layout/extblock.py adds EXTBlock over the pSD of
+every rppd after Magic writes the GDS, with gaps under the 0.31 um EXTBlock space filled, so the
+R3/R4 array carries one block.
+
+## Wire load on A and B
+
+The first extracted ota had 81 and 85 fF of wiring on a and b, against the 12 fF estimate that the
+schematic carried. The trim drains need about 180 um of strap a side and the 5 um input units carry
+long contact strips, both over the well. Moving the mirror inputs to the centre of the output rows,
+putting the small trim bits on the contact grid of the row above (one drain track per pair of trim
+rows) and leaving the drain and source strips on metal1 with a single via cut it to 65 and 67 fF,
+with 20 to 21 fF on the outputs. With the extracted ota and cmfb the step bench gives 248 V/us at tt
+and 195.7 V/us at ss_hot (signoff sim of the step bench, bias and the other blocks on the
+schematic), so the slew rows at ss_hot now fail by about 2% and the output stage must take the
+extracted loads.
