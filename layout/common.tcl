@@ -96,7 +96,6 @@ proc channel {name entries} {
         }
         set y [expr {$y - $track_pitch}]
     }
-    puts "channel $name: [dict get $channel_y $name]"
     set cursor [expr {$y + $track_pitch - 0.4}]
 }
 
@@ -244,7 +243,6 @@ proc row {kind dir above below items} {
         }
         lappend xs [expr {$x - $reach_x}] [expr {$x + $reach_x}]
     }
-    puts "row at [um $y]: [lindex [lindex $items 0] 1]"
     lappend pending [list $y $dir $gate_channel $sd_channel $above $below $items]
     if {$kind eq "p"} {
         set reach_down [expr {$dir eq "up" ? 0.7 : -0.2}]
