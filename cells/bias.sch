@@ -44,12 +44,12 @@ C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=pref}
 C {lab_pin.sym} 420 30 0 1 {name=l19 lab=ncas}
 C {lab_pin.sym} 420 0 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MN7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MN7 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l21 lab=ncas}
 C {lab_pin.sym} 380 150 0 0 {name=l22 lab=ncas}
 C {lab_pin.sym} 420 180 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 150 0 1 {name=l24 lab=vss}
-T {1u/1u: vgs plus about 0.15 V} 440 160 0 0 0.2 0.2 {}
+T {1u/2u: holds the booster sink M17 50 mV clear of triode} 440 160 0 0 0.2 0.2 {}
 T {vcmi: pmos diode equal to one M1 unit} 600 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=vdd}
@@ -77,10 +77,10 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l40 lab=pref}
 C {lab_pin.sym} 1020 30 0 1 {name=l41 lab=vcasn}
 C {lab_pin.sym} 1020 0 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=RN w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=RN w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 120 0 1 {name=l43 lab=vcasn}
 C {lab_pin.sym} 1020 180 0 1 {name=l44 lab=ncd}
-T {21k: 0.2 V of drain room under the cascode} 1040 160 0 0 0.2 0.2 {}
+T {10k: vcasn set from the lower swing peak} 1040 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l45 lab=ncd}
 C {lab_pin.sym} 980 300 0 0 {name=l46 lab=ncd}
@@ -94,9 +94,10 @@ C {lab_pin.sym} 1280 0 0 0 {name=l50 lab=pcd}
 C {lab_pin.sym} 1320 30 0 1 {name=l51 lab=pcd}
 C {lab_pin.sym} 1320 0 0 1 {name=l52 lab=vdd}
 T {cascode density} 1340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1320 150 0 0 {name=RP w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 150 0 0 {name=RP w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 120 0 1 {name=l53 lab=pcd}
 C {lab_pin.sym} 1320 180 0 1 {name=l54 lab=vcasp}
+T {12.5k: vcasp set from the upper swing peak} 1340 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MB5c l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l55 lab=vcasp}
 C {lab_pin.sym} 1280 300 0 0 {name=l56 lab=ncas}

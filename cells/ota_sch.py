@@ -22,11 +22,12 @@ for index in range(8):
     device("pmos", f"M16_{index}", x, 600, {"s": "vdd", "g": "vrep", "d": "b"}, **unit)
 
 # sinks and differential load
-load_length = 6
-device("nmos", "M3", 1300, 0, {"d": "a", "g": "c", "s": "vss"}, "8 fingers carry M1 plus M15 current", w="16u", l="0.5u", ng=8)
-device("nmos", "M4", 1300, 200, {"d": "b", "g": "c", "s": "vss"}, w="16u", l="0.5u", ng=8)
-device("rppd", "R1", 1500, 0, {"p": "a", "m": "c"}, "sets A1 and keeps the pole at A above 3x crossover", w="1e-6", l=f"{load_length}e-6")
-device("rppd", "R2", 1500, 200, {"p": "b", "m": "c"}, w="1e-6", l=f"{load_length}e-6")
+sink_fingers = 20
+device("nmos", "M3", 1300, 0, {"d": "a", "g": "c", "s": "vss"}, "20 fingers carry M1 plus M15 current at the output-leg density",
+       w=f"{2 * sink_fingers}u", l="0.3u", ng=sink_fingers)
+device("nmos", "M4", 1300, 200, {"d": "b", "g": "c", "s": "vss"}, w=f"{2 * sink_fingers}u", l="0.3u", ng=sink_fingers)
+device("rppd", "R1", 1500, 0, {"p": "a", "m": "c"}, "sets A1 and the gate drive, pole at A above 3x crossover", w="1e-6", l="6e-6")
+device("rppd", "R2", 1500, 200, {"p": "b", "m": "c"}, w="1e-6", l="6e-6")
 
 # booster: sense, inversion, bias
 device("rppd", "R3", 1700, 0, {"p": "inp", "m": "s"}, "500k keeps hold droop tau near 90 us", w="0.5e-6", l="960e-6")
@@ -57,30 +58,35 @@ for bit in range(6):
     device("pmos", f"MI{bit}p", x, 2300, {"s": "vdd", "g": f"trim{bit}", "d": f"trimb{bit}"}, w="0.6u", l="0.13u")
 
 # class-AB output stage, after equation (4) of "A Novel CMRR Enhancement Technique in Fully-Differential Class-AB OTAs"
-# every ratio is set by finger counts of one 2u/0.5u nmos and one 2u/0.2u pmos finger
-pull_down, cmfb_share, mirror_in, mirror_diode, mirror_out = 3, 3, 3, 6, 9
-ncas_fingers, pcas_fingers = 12, 18
-nunit = "2u/0.5u fingers, ratioed to the M3 finger"
+# ratios are set by finger counts of one 2u/0.3u nmos finger (as M3) and one 2u/0.13u pmos finger
+pull_down, cmfb_share, mirror_in, mirror_diode, mirror_out = 6, 3, 6, 12, 18
+ncas_fingers, pcas_fingers = 36, 48
+nunit = "2u/0.3u fingers at the M3 density, wide so the leg keeps its drain room at the swing peaks"
 
 
 def fingers(count, width=2):
     return dict(w=f"{width * count}u", ng=count)
 
 
-device("nmos", "M12", 1300, 900, {"d": "x12", "g": "a", "s": "vss"}, nunit, l="0.5u", **fingers(pull_down))
-device("nmos", "M11", 1300, 1100, {"d": "x11", "g": "b", "s": "vss"}, l="0.5u", **fingers(pull_down))
-device("nmos", "MC2", 1500, 900, {"d": "x12", "g": "vcmc", "s": "vss"}, "cmfb share of the pull-down", l="0.5u", **fingers(cmfb_share))
+device("nmos", "M12", 1300, 900, {"d": "x12", "g": "a", "s": "vss"}, nunit, l="0.3u", **fingers(pull_down))
+device("nmos", "M11", 1300, 1100, {"d": "x11", "g": "b", "s": "vss"}, l="0.3u", **fingers(pull_down))
+device("nmos", "MC2", 1500, 900, {"d": "x12", "g": "vcmc", "s": "vss"}, "cmfb share, 2u/0.5u fingers as the vcmref replica",
+       l="0.5u", **fingers(cmfb_share))
 device("nmos", "MC1", 1500, 1100, {"d": "x11", "g": "vcmc", "s": "vss"}, l="0.5u", **fingers(cmfb_share))
-device("nmos", "M12c", 1700, 900, {"d": "outp", "g": "vcasn", "s": "x12"}, "wide so it passes the slew current", l="0.3u", **fingers(ncas_fingers))
+device("nmos", "M12c", 1700, 900, {"d": "outp", "g": "vcasn", "s": "x12"}, "low density: little vgs rise at the slew current",
+       l="0.3u", **fingers(ncas_fingers))
 device("nmos", "M11c", 1700, 1100, {"d": "outn", "g": "vcasn", "s": "x11"}, l="0.3u", **fingers(ncas_fingers))
-device("nmos", "M6", 1300, 1300, {"d": "m8", "g": "b", "s": "vss"}, nunit, l="0.5u", **fingers(mirror_in))
-device("nmos", "M5", 1300, 1500, {"d": "m7", "g": "a", "s": "vss"}, l="0.5u", **fingers(mirror_in))
-device("pmos", "M8", 1500, 1300, {"s": "vdd", "g": "m8", "d": "m8"}, "short l keeps the mirror pole high", l="0.2u", **fingers(mirror_diode))
-device("pmos", "M7", 1500, 1500, {"s": "vdd", "g": "m7", "d": "m7"}, l="0.2u", **fingers(mirror_diode))
-device("pmos", "M10", 1700, 1300, {"s": "vdd", "g": "m8", "d": "x10"}, "1.5x the diode: pull-up covers M12 and MC2", l="0.2u", **fingers(mirror_out))
-device("pmos", "M9", 1700, 1500, {"s": "vdd", "g": "m7", "d": "x9"}, l="0.2u", **fingers(mirror_out))
-device("pmos", "M10c", 1900, 1300, {"s": "x10", "g": "vcasp", "d": "outp"}, "wide so it passes the slew current", l="0.3u", **fingers(pcas_fingers))
-device("pmos", "M9c", 1900, 1500, {"s": "x9", "g": "vcasp", "d": "outn"}, l="0.3u", **fingers(pcas_fingers))
+device("nmos", "M6", 1300, 1300, {"d": "m8", "g": "b", "s": "vss"}, nunit, l="0.3u", **fingers(mirror_in))
+device("nmos", "M5", 1300, 1500, {"d": "m7", "g": "a", "s": "vss"}, l="0.3u", **fingers(mirror_in))
+device("pmos", "M8", 1500, 1300, {"s": "vdd", "g": "m8", "d": "m8"}, "minimum l keeps the mirror pole high", l="0.13u",
+       **fingers(mirror_diode))
+device("pmos", "M7", 1500, 1500, {"s": "vdd", "g": "m7", "d": "m7"}, l="0.13u", **fingers(mirror_diode))
+device("pmos", "M10", 1700, 1300, {"s": "vdd", "g": "m8", "d": "x10"}, "1.5x the diode: pull-up covers M12 and MC2", l="0.13u",
+       **fingers(mirror_out))
+device("pmos", "M9", 1700, 1500, {"s": "vdd", "g": "m7", "d": "x9"}, l="0.13u", **fingers(mirror_out))
+device("pmos", "M10c", 1900, 1300, {"s": "x10", "g": "vcasp", "d": "outp"}, "low density: little vsg rise at the slew current",
+       l="0.2u", **fingers(pcas_fingers))
+device("pmos", "M9c", 1900, 1500, {"s": "x9", "g": "vcasp", "d": "outn"}, l="0.2u", **fingers(pcas_fingers))
 
 # estimated wire loads
 loads = {"a": "12f", "b": "12f", "c": "3f", "s": "20f", "vrep": "10f", "n17": "2f", "x9": "3f", "x10": "3f",
