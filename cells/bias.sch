@@ -77,10 +77,10 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l40 lab=pref}
 C {lab_pin.sym} 1020 30 0 1 {name=l41 lab=vcasn}
 C {lab_pin.sym} 1020 0 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=RN w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=RN w=0.5e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 120 0 1 {name=l43 lab=vcasn}
 C {lab_pin.sym} 1020 180 0 1 {name=l44 lab=ncd}
-T {10k: vcasn set from the lower swing peak} 1040 160 0 0 0.2 0.2 {}
+T {11.4k: vcasn set from the lower swing peak and the slew current} 1040 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l45 lab=ncd}
 C {lab_pin.sym} 980 300 0 0 {name=l46 lab=ncd}
