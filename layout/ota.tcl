@@ -1,22 +1,22 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # sinks, loads and output stage as in cells/ota_sch.py: 2u fingers per device and their lengths
-set sink_fingers 8
-set sink_length 0.5
+set sink_fingers 20
+set sink_length 0.3
 set load_length 6
-set pull_down 3
-set pull_down_length 0.5
+set pull_down 6
+set pull_down_length 0.3
 set cmfb_share 3
 set cmfb_length 0.5
-set mirror_in 3
-set mirror_in_length 0.5
-set mirror_diode 6
-set mirror_out 9
-set mirror_length 0.2
-set ncas_fingers 12
+set mirror_in 6
+set mirror_in_length 0.3
+set mirror_diode 12
+set mirror_out 18
+set mirror_length 0.13
+set ncas_fingers 36
 set ncas_length 0.3
-set pcas_fingers 18
-set pcas_length 0.3
+set pcas_fingers 48
+set pcas_length 0.2
 
 load ota
 box 0 0 0 0
