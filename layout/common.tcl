@@ -243,7 +243,8 @@ proc row {kind dir above below items} {
         }
         lappend xs [expr {$x - $reach_x}] [expr {$x + $reach_x}]
     }
-    lappend pending [list $y $dir $gate_channel $sd_channel $above $below $items]
+    lappend pending [list $y $dir $gate_channel $sd_channel $above $below $items $kind \
+        [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     if {$kind eq "p"} {
         set reach_down [expr {$dir eq "up" ? 0.7 : -0.2}]
         set reach_up [expr {$dir eq "up" ? -0.2 : 0.7}]
@@ -256,9 +257,17 @@ proc row {kind dir above below items} {
 
 # devices are drawn once every channel has its height
 proc draw_rows {} {
-    global pending
+    global pending channel_y
     foreach entry $pending {
-        lassign $entry y dir gate_channel sd_channel above below items
+        lassign $entry y dir gate_channel sd_channel above below items kind left right
+
+        # the row's tie runs its whole length, so no diffusion is far from it (LU.a, LU.b)
+        set tie [expr {$kind eq "p" ? "tie_p" : "tie_n"}]
+        if {[dict exists $channel_y $sd_channel $tie]} {
+            reach $tie [dict get $channel_y $sd_channel $tie] $left
+            reach $tie [dict get $channel_y $sd_channel $tie] $right
+        }
+
         foreach item $items {
             if {[lindex $item 0] eq "mos"} {
                 lassign $item - name type x w l nf nets
