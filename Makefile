@@ -23,7 +23,7 @@ build/netlist/%.spice: cells/%.sch
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
