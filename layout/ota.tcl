@@ -201,7 +201,8 @@ set left [pack $output_widths 0.8 [expr {-($half_width / 2.0 + 0.6)}]]
 set right [lreverse [lmap x $left {expr {-$x}}]]
 lassign $left x12c xc2 x12 x6
 lassign $right x5 x11 xc1 x11c
-channel sinks {a b tie_n {x12 x11} {outp outn} {m8 m7}}
+# a and b sit a track apart where they run side by side, to keep their coupling low
+channel sinks {a {} b tie_n {x12 x11} {outp outn} {m8 m7}}
 row n down sinks output_gates [list \
     [list mos M6 sg13_lv_nmos $x6 2 $mirror_in_length $mirror_in {d m8 s tie_n g b}] \
     [list mos M12 sg13_lv_nmos $x12 2 $pull_down_length $pull_down {d x12 s tie_n g a}] \
@@ -219,7 +220,7 @@ set left [pack $output_widths 0.8 [expr {-($half_width / 2.0 + 0.6)}]]
 set right [lreverse [lmap x $left {expr {-$x}}]]
 lassign $left x10c x10 x8
 lassign $right x7 x9 x9c
-channel output_gates {a b vcmc vcasn {m8 m7} vcasp}
+channel output_gates {a vcmc b vcasn {m8 m7} vcasp}
 row p up output_gates mirrors [list \
     [list mos M8 sg13_lv_pmos $x8 2 $mirror_length $mirror_diode {d m8 s tie_p g m8}] \
     [list mos M10 sg13_lv_pmos $x10 2 $mirror_length $mirror_out {d x10 s tie_p g m8}] \
