@@ -184,3 +184,19 @@ with 20 to 21 fF on the outputs. With the extracted ota and cmfb the step bench 
 and 195.7 V/us at ss_hot (signoff sim of the step bench, bias and the other blocks on the
 schematic), so the slew rows at ss_hot now fail by about 2% and the output stage must take the
 extracted loads.
+
+## Hold-loop margin at ss_cold with the wider output legs
+
+With the wider output legs and 20-finger sinks drawn, the extracted ota carried 86 and 90 fF on a
+and b and 59 fF on each output, and the hold-loop phase margin at ss_cold fell to 59.8 degrees
+against 65.6 on the schematic (signoff sim of loop_ac, bias and the other blocks on the schematic).
+The a and b tracks ran side by side for 60 um under the sink row and coupled by 10.9 fF. An empty
+track now separates them there, and vcmc runs between them in the output-gate channel, which halves
+the coupling to 5.5 fF. The margin is then 60.3 degrees at ss_cold, 61.9 at ff_cold, 64.0 at tt and
+66.4 at ss_hot, so ss_cold passes by 0.3 degrees.
+
+## Output-leg wells far from their ties
+
+The 48-finger PMOS cascodes have no source on vdd, so the well tie, which spanned only the devices
+tied to it, ended 20 um short of their far fingers and the kit deck reported LU.a. Every row's tie
+now runs its whole length.
