@@ -34,6 +34,6 @@ set wr_vecnames
 save outp outn
 tran 10p 1500n 0 50p
 let vdiff = v(outp) - v(outn)
-wrdata step.dat vdiff
+wrdata step.dat vdiff outp outn
 .endc
 .end

@@ -1,6 +1,7 @@
-import cmath
 import math
 import sys
+
+import numpy
 
 from measure.common import MeasureError, Parser, finite, positive, read_waveform, report
 
@@ -9,17 +10,15 @@ MINIMUM_COUNT = 8
 
 def spectrum(samples):
     """Peak amplitude of each bin from DC to count/2, DC removed."""
-    count = len(samples)
-    mean = math.fsum(samples) / count
-    centred = [value - mean for value in samples]
-    twiddle = [cmath.exp(-2j * math.pi * n / count) for n in range(count)]
-    amplitudes = []
-    for k in range(count // 2 + 1):
-        total = sum(value * twiddle[(k * n) % count] for n, value in enumerate(centred))
-        # the Nyquist bin of an even count has no mirror image, so it is not doubled
-        single = k == 0 or 2 * k == count
-        amplitudes.append((1 if single else 2) * abs(total) / count)
-    return amplitudes
+    values = numpy.asarray(samples, dtype=float)
+    count = len(values)
+    amplitudes = 2 * numpy.abs(numpy.fft.rfft(values - values.mean())) / count
+    amplitudes[0] /= 2
+
+    # the Nyquist bin of an even count has no mirror image, so it is not doubled
+    if count % 2 == 0:
+        amplitudes[-1] /= 2
+    return [float(value) for value in amplitudes]
 
 
 def fold(k, count):

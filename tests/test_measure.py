@@ -292,6 +292,65 @@ def test_step_fails_on_garbled_edges(tmp_path, capsys):
     assert_fails(step, [path, "--column", "vdiff", "--edges", "100e-9,nan", *FIT], capsys, "nan")
 
 
+# each output on its own
+
+COMMON_MODE = 0.6
+
+
+def sides_record(path, edges_slopes):
+    """Held steps of alternating sign; each entry gives the outp and outn slopes of one step, V/s."""
+    rows, edges = [], []
+    for index, (slope_p, slope_n) in enumerate(edges_slopes):
+        edge = 100e-9 + index * EDGE_SPACING
+        target = 0.2 if index % 2 == 0 else -0.2
+        edges.append(edge)
+        for time in sample_times(edge):
+            elapsed = time - edge
+            outp = COMMON_MODE + (transition(elapsed, target, slope=slope_p) if elapsed >= 0 else 0.0)
+            outn = COMMON_MODE + (transition(elapsed, -target, slope=slope_n) if elapsed >= 0 else 0.0)
+            rows.append((time, outp - outn, outp, outn))
+    path = write_record(path, ["time", "vdiff", "outp", "outn"], rows)
+    return path, ",".join(f"{edge:.9g}" for edge in edges)
+
+
+def side_args(path, edges, sides="outp,outn"):
+    return [path, "--column", "vdiff", "--edges", edges, *FIT, "--sides", sides]
+
+
+def test_sides_known_slopes(tmp_path, capsys):
+    path, edges = sides_record(tmp_path / "sides.dat", [(150e6, 100e6), (120e6, 170e6)])
+    figures = figures_of(step, side_args(path, edges), capsys)
+    assert figures["slew_outp_rise_vus"] == pytest.approx(150, rel=0.005)
+    assert figures["slew_outn_fall_vus"] == pytest.approx(100, rel=0.005)
+    assert figures["slew_outp_fall_vus"] == pytest.approx(120, rel=0.005)
+    assert figures["slew_outn_rise_vus"] == pytest.approx(170, rel=0.005)
+    assert figures["slew_rise_vus"] == pytest.approx(250, rel=0.005)
+
+
+@pytest.mark.parametrize("slopes", [(110e6, 180e6), (180e6, 110e6)])
+def test_sides_take_slowest_edge(tmp_path, capsys, slopes):
+    steps = [(slopes[0], 150e6), (150e6, 150e6), (slopes[1], 150e6), (150e6, 150e6)]
+    path, edges = sides_record(tmp_path / "sides.dat", steps)
+    figures = figures_of(step, side_args(path, edges), capsys)
+    assert figures["slew_outp_rise_vus"] == pytest.approx(110, rel=0.005)
+    assert figures["slew_outp_fall_vus"] == pytest.approx(150, rel=0.005)
+
+
+def test_sides_fail_when_swapped(tmp_path, capsys):
+    path, edges = sides_record(tmp_path / "sides.dat", [(150e6, 150e6), (150e6, 150e6)])
+    assert_fails(step, side_args(path, edges, "outn,outp"), capsys, "direction of the step")
+
+
+def test_sides_fail_on_missing_column(tmp_path, capsys):
+    path, edges = sides_record(tmp_path / "sides.dat", [(150e6, 150e6), (150e6, 150e6)])
+    assert_fails(step, side_args(path, edges, "outp,outx"), capsys, "no column outx")
+
+
+def test_sides_fail_on_one_column(tmp_path, capsys):
+    path, edges = sides_record(tmp_path / "sides.dat", [(150e6, 150e6), (150e6, 150e6)])
+    assert_fails(step, side_args(path, edges, "outp"), capsys, "not two")
+
+
 # start-up
 
 SAMPLE_PHASE = 47e-9
