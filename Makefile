@@ -1,9 +1,11 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota cmfb bootstrap sampler latch clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test run clean
+.PHONY: all netlists test run mismatch clean
 
 all: netlists
 
@@ -24,6 +26,15 @@ test: netlists
 run: netlists
 	signoff sim signoff/hokamp.toml hold --corner tt
 	grep '^sample' build/signoff/hokamp.sim.hold/spec/hold/tt/run.log
+
+# outside CI: sfdr over 10 mismatch samples and the untrimmed offset of 30, at tt
+MISMATCH_JOBS ?= 4
+mismatch: netlists
+	@mkdir -p build/mismatch
+	signoff sim benches/mismatch.toml sfdr --corner tt --samples 10 -j $(MISMATCH_JOBS) --out build/mismatch/sfdr \
+		2>&1 | tee build/mismatch/sfdr.log
+	signoff sim benches/mismatch.toml offset --corner tt --samples 30 -j $(MISMATCH_JOBS) --out build/mismatch/offset \
+		2>&1 | tee build/mismatch/offset.log
 
 clean:
 	rm -rf build
