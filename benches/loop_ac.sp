@@ -1,6 +1,6 @@
 * loop_ac: hold loop broken at the ota outputs with Tian's probe, differential and common mode
 xbias vdd 0 ibias ncas vcmi vcasn vcasp vcmref vocm bias
-xota vdd 0 topn topp xp xn vcmc ibias ncas vcasn vcasp t0 t1 t2 t3 t4 t5 ota
+xota vdd 0 topn topp xp xn vcmc ibias ncas vcasn vcasp t0 t1 t2 t3 t4 t5 t6 ota
 xcmfb vdd 0 outp outn vcmc vocm vcmref 0 vdd cmfb
 xsamp vdd 0 botp botn topp topn outp outn vcmi 0 0 sampler
 xs1p vdd 0 0 vdd inp botp bootstrap
@@ -22,7 +22,8 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-vt5 t5 0 {vdd}
+vt5 t5 0 0
+vt6 t6 0 {vdd}
 ein inps 0 vol='v(vocm)'
 rinp inps inp 50
 rinn inps inn 50

@@ -1,6 +1,6 @@
 * ota with its bias and cmfb in the hold phase, open loop at ac, for the ac benches
 xbias vdd 0 ibias ncas vcmi vcasn vcasp vcmref vocm bias
-xota vdd 0 inp inn outp outn vcmc ibias ncas vcasn vcasp t0 t1 t2 t3 t4 t5 ota
+xota vdd 0 inp inn outp outn vcmc ibias ncas vcasn vcasp t0 t1 t2 t3 t4 t5 t6 ota
 xcmfb vdd 0 outp outn vcmc vocm vcmref p1 p2 cmfb
 
 * supply and bench current (a pmos mirror gives the pin a real compliance)
@@ -9,13 +9,14 @@ iref pb 0 10u
 xpb pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 xpo ibias pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 
-* trim at its nominal code 32, hold phase static
+* trim at its nominal code 64, hold phase static
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-vt5 t5 0 {vdd}
+vt5 t5 0 0
+vt6 t6 0 {vdd}
 vp1 p1 0 0
 vp2 p2 0 {vdd}
 

@@ -3,7 +3,7 @@
 .include @NETLIST@
 
 xbias vdd 0 ibias ncas vcmi vcasn vcasp vcmref vocm bias
-xota vdd 0 inp inn outp outn vcmc ibias ncas vcasn vcasp t0 t1 t2 t3 t4 t5 ota
+xota vdd 0 inp inn outp outn vcmc ibias ncas vcasn vcasp t0 t1 t2 t3 t4 t5 t6 ota
 xcmfb vdd 0 outp outn vcmc vocm vcmref p1 p2 cmfb
 
 vdd vdd 0 {vdd}
@@ -17,6 +17,7 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
+vt6 t6 0 0
 vp1 p1 0 0
 vp2 p2 0 {vdd}
 
@@ -62,6 +63,8 @@ foreach code @CODES@
   let level = $supply*(rest - 2*floor(rest/2))
   alter vt5 dc = $&level
   let rest = floor(rest/2)
+  let level = $supply*(rest - 2*floor(rest/2))
+  alter vt6 dc = $&level
   alter vdm ac = 0
   alter vcm ac = 1
   ac lin 1 10 10

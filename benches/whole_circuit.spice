@@ -1,5 +1,5 @@
 * the whole circuit with the bench parts that every transient bench shares
-xdut vdd 0 inp inn outp outn vocm ibias clk t0 t1 t2 t3 t4 t5 ten thp thn cmp hokamp
+xdut vdd 0 inp inn outp outn vocm ibias clk t0 t1 t2 t3 t4 t5 t6 ten thp thn cmp hokamp
 .include ../top/hokamp.spice
 
 * bench current through a pmos mirror, so the pin sees a real compliance
@@ -7,14 +7,15 @@ iref pb 0 10u
 xpb pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 xpo ibias pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 
-* static pins through 1k: trim code 32
+* static pins through 1k: trim code 64
 rt0 t0 0 1k
 rt1 t1 0 1k
 rt2 t2 0 1k
 rt3 t3 0 1k
 rt4 t4 0 1k
-et5 t5s 0 vol='v(vdd)'
-rt5 t5s t5 1k
+rt5 t5 0 1k
+et6 t6s 0 vol='v(vdd)'
+rt6 t6s t6 1k
 ethp thp 0 vol='v(vocm)'
 ethn thn 0 vol='v(vocm)'
 

@@ -5,7 +5,7 @@ device = sheet.device
 
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"), ("opin", "outn"),
          ("ipin", "vcmc"), ("ipin", "nbias"), ("ipin", "ncas"), ("ipin", "vcasn"), ("ipin", "vcasp")]
-ports += [("ipin", f"trim{bit}") for bit in range(6)]
+ports += [("ipin", f"trim{bit}") for bit in range(7)]
 for kind, net in ports:
     sheet.port(kind, net)
 
@@ -39,13 +39,15 @@ for index in range(2):
 device("nmos", "M17c", 2300, 0, {"d": "vrep", "g": "ncas", "s": "n17"}, "cascode holds M17 to the bias mirror", w="16u", l="1u", ng=4)
 device("nmos", "M17", 2300, 200, {"d": "n17", "g": "nbias", "s": "vss"}, "4x the 10 uA unit: twice the M13 current", w="16u", l="1u", ng=4)
 
-# balance trim: bit b repeats a 0.16u/2.5u finger 2^b times beside M15 (code) and M16 (complement)
-for bit in range(6):
+# balance trim: bit 0 is one 0.16u/5u finger, half a step; bit b above it repeats a 0.16u/2.5u finger
+# 2^(b-1) times, beside M15 (code) and M16 (complement)
+for bit in range(7):
     x = bit * 150
-    fingers = 2 ** bit
-    size = dict(w=f"{0.16 * fingers:.2f}u", l="2.5u", ng=fingers)
-    device("pmos", f"MT15_{bit}", x, 900, {"s": "vdd", "g": f"g15_{bit}", "d": "a"},
-           "about 0.2% of gm15 a finger, so 63 steps span the worst mismatch sample" if bit == 0 else "", **size)
+    fingers = max(1, 2 ** (bit - 1))
+    size = dict(w=f"{0.16 * fingers:.2f}u", l="5u" if bit == 0 else "2.5u", ng=fingers)
+    note = {0: "half a step: the 2.5u finger steps 0.38% of gm15, and 0.19% sets 54 dB",
+            1: "about 0.4% of gm15 a finger, so 127 half steps span the worst mismatch sample"}.get(bit, "")
+    device("pmos", f"MT15_{bit}", x, 900, {"s": "vdd", "g": f"g15_{bit}", "d": "a"}, note, **size)
     device("pmos", f"MT16_{bit}", x, 1100, {"s": "vdd", "g": f"g16_{bit}", "d": "b"}, **size)
     switch = dict(w="0.3u", l="0.13u")
     device("nmos", f"MS15n_{bit}", x, 1300, {"d": f"g15_{bit}", "g": f"trim{bit}", "s": "vrep"},
@@ -85,9 +87,9 @@ device("pmos", "M9c", 1900, 1500, {"s": "x9", "g": "vcasp", "d": "outn"}, l="0.3
 # estimated wire loads
 loads = {"a": "12f", "b": "12f", "c": "3f", "s": "20f", "vrep": "10f", "n17": "2f", "x9": "3f", "x10": "3f",
          "x11": "3f", "x12": "3f", "m7": "4f", "m8": "4f"}
-loads.update({f"g15_{bit}": "1f" for bit in range(6)})
-loads.update({f"g16_{bit}": "1f" for bit in range(6)})
-loads.update({f"trimb{bit}": "1f" for bit in range(6)})
+loads.update({f"g15_{bit}": "1f" for bit in range(7)})
+loads.update({f"g16_{bit}": "1f" for bit in range(7)})
+loads.update({f"trimb{bit}": "1f" for bit in range(7)})
 for index, (net, value) in enumerate(loads.items()):
     sheet.wire_load(f"Cw_{net}", 2600 + (index % 6) * 100, 900 + (index // 6) * 150, net, value)
 

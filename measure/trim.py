@@ -7,8 +7,8 @@ from pathlib import Path
 
 from measure.common import MeasureError, Parser, number, report
 
-CODES = range(64)
-NOMINAL = 32
+CODES = range(128)
+NOMINAL = 64
 FIRST = (CODES[0], NOMINAL, CODES[-1])
 NEAREST = 5
 KEYS = ("acd_re", "acd_im", "adm_re", "adm_im")

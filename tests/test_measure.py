@@ -564,13 +564,13 @@ def first_sweep(acd_of):
     return trim.parse_sweep(sweep_text(trim.FIRST, acd_of), trim.FIRST)
 
 
-@pytest.mark.parametrize("null", [0, 17, 17.4, 40.6, 50, 63])
+@pytest.mark.parametrize("null", [0, 17, 17.4, 80.6, 100, 127])
 @pytest.mark.parametrize("slope", [SLOPE, 2e-4, -2e-4j])
 def test_trim_estimate_of_linear_gain(null, slope):
     assert trim.estimate_null(first_sweep(trim_gain(null, slope=slope))) == pytest.approx(null, abs=1e-3)
 
 
-@pytest.mark.parametrize("null, expected", [(-10, 0), (80, 63)])
+@pytest.mark.parametrize("null, expected", [(-10, 0), (150, 127)])
 def test_trim_estimate_is_clipped(null, expected):
     assert trim.estimate_null(first_sweep(trim_gain(null))) == expected
 
@@ -579,32 +579,32 @@ def test_trim_estimate_is_clipped(null, expected):
     (17.3, [15, 16, 17, 18, 19]),
     (17.5, [15, 16, 17, 18, 19]),
     (0, [1, 2, 3, 4, 5]),
-    (63, [58, 59, 60, 61, 62]),
-    (31.6, [29, 30, 31, 33, 34]),
+    (127, [122, 123, 124, 125, 126]),
+    (63.6, [61, 62, 63, 65, 66]),
 ])
 def test_trim_nearest_codes_skip_evaluated(estimate, expected):
     assert trim.nearest_codes(estimate, trim.FIRST) == expected
 
 
-@pytest.mark.parametrize("null", [17, 50, 0, 63])
+@pytest.mark.parametrize("null", [17, 100, 0, 127])
 @pytest.mark.parametrize("order", ORDERS)
 def test_trim_finds_linear_null(null, order):
     acd = trim_gain(null)
     figures, runs = search_text(acd, ORDERS[order])
-    assert runs[0] == [0, 32, 63]
+    assert runs[0] == [0, 64, 127]
     assert len(runs[1]) == 5 and not set(runs[1]) & set(runs[0])
     assert figures["trim_code"] == null
     assert figures["cmrr_db"] == pytest.approx(expected_cmrr(acd, null), abs=0.01)
-    assert figures["cmrr_untrimmed_db"] == pytest.approx(expected_cmrr(acd, 32), abs=0.01)
+    assert figures["cmrr_untrimmed_db"] == pytest.approx(expected_cmrr(acd, 64), abs=0.01)
 
 
 # a curve can pull the estimate off the null, but the least evaluated code still wins
 @pytest.mark.parametrize("null, curvature, expected", [
-    (20, 0.002, 20),
-    (20, 0.005, 20),
-    (20, 0.01, 18),
-    (40, -0.005, 41),
-    (40, 0.02, 32),
+    (40, 0.001, 40),
+    (40, 0.0025, 37),
+    (40, 0.005, 33),
+    (80, -0.0025, 84),
+    (80, 0.01, 64),
 ])
 @pytest.mark.parametrize("order", ORDERS)
 def test_trim_curved_gain(null, curvature, expected, order):
@@ -618,7 +618,7 @@ def test_trim_curved_gain(null, curvature, expected, order):
 @pytest.mark.parametrize("best_first", [True, False])
 def test_trim_choice_in_either_order(best_first):
     acd = trim_gain(22)
-    codes = [21, 20, 0, 32, 63, 23, 24]
+    codes = [21, 20, 0, 64, 127, 23, 24]
     codes = [22, *codes] if best_first else [*codes, 22]
     figures = dict(trim.choose(trim.parse_sweep(sweep_text(codes, acd), codes)))
     assert figures["trim_code"] == 22
@@ -626,15 +626,15 @@ def test_trim_choice_in_either_order(best_first):
 
 
 @pytest.mark.parametrize("gains, expected", [
-    ({30: 1e-6, 35: 1e-6}, 30),
-    ({35: 1e-6, 28: 1e-6}, 35),
-    ({31: 1e-6, 33: 1e-6}, 31),
-    ({10: 1e-6, 32: 1.1e-6}, 10),
-    ({60: 0.9e-6, 32: 1e-6, 33: 1e-6}, 60),
+    ({62: 1e-6, 67: 1e-6}, 62),
+    ({67: 1e-6, 60: 1e-6}, 67),
+    ({63: 1e-6, 65: 1e-6}, 63),
+    ({10: 1e-6, 64: 1.1e-6}, 10),
+    ({120: 0.9e-6, 64: 1e-6, 65: 1e-6}, 120),
 ])
 @pytest.mark.parametrize("order", ["rising", "falling"])
 def test_trim_ties(gains, expected, order):
-    codes = ORDERS[order]({0, 32, 63, *gains})
+    codes = ORDERS[order]({0, 64, 127, *gains})
     text = sweep_text(codes, lambda code: complex(0, gains.get(code, 1e-3)))
     assert dict(trim.choose(trim.parse_sweep(text, codes)))["trim_code"] == expected
 
@@ -679,14 +679,14 @@ def test_trim_rejects_bad_sweep(change):
 
 def test_trim_rejects_flat_trim():
     acd = trim_gain(17)
-    sweep = first_sweep(lambda code: acd(0) if code == 63 else acd(code))
+    sweep = first_sweep(lambda code: acd(0) if code == 127 else acd(code))
     with pytest.raises(MeasureError, match="no effect"):
         trim.estimate_null(sweep)
 
 
 def test_trim_rejects_zero_gain():
     acd = trim_gain(17)
-    text = sweep_text(trim.FIRST, lambda code: 0j if code == 32 else acd(code))
+    text = sweep_text(trim.FIRST, lambda code: 0j if code == 64 else acd(code))
     with pytest.raises(MeasureError, match="zero"):
         trim.choose(trim.parse_sweep(text, trim.FIRST))
 
@@ -754,8 +754,8 @@ def test_trim_command(bench, capsys):
     figures = figures_of(trim, [template], capsys)
     assert figures["trim_code"] == 21
     assert figures["cmrr_db"] == pytest.approx(expected_cmrr(acd, 21), abs=0.01)
-    assert figures["cmrr_untrimmed_db"] == pytest.approx(expected_cmrr(acd, 32), abs=0.01)
-    for run, codes in (("coarse", "0 32 63"), ("fine", "19 20 21 22 23")):
+    assert figures["cmrr_untrimmed_db"] == pytest.approx(expected_cmrr(acd, 64), abs=0.01)
+    for run, codes in (("coarse", "0 64 127"), ("fine", "19 20 21 22 23")):
         deck = (work / f"ota_cmrr_sweep_{run}.sp").read_text()
         assert "@" not in deck and "header.spice" in deck and "cells.spice" in deck
         assert f"foreach code {codes}\n" in deck
@@ -784,7 +784,7 @@ def test_trim_command_fails_on_spice_error(bench, capsys, monkeypatch, mode, wor
     assert_fails(trim, [template], capsys, words)
 
 
-@pytest.mark.parametrize("code, words", [(32, "ota_cmrr_sweep_coarse.log"), (21, "ota_cmrr_sweep_fine.log")])
+@pytest.mark.parametrize("code, words", [(64, "ota_cmrr_sweep_coarse.log"), (21, "ota_cmrr_sweep_fine.log")])
 def test_trim_command_fails_on_missing_code(bench, capsys, code, words):
     template, _, sweep = bench
     sweep.write_text(replace_line(sweep.read_text(), code, None))
@@ -795,7 +795,7 @@ def test_trim_command_fails_on_missing_code(bench, capsys, code, words):
 def test_trim_command_fails_on_flat_trim(bench, capsys):
     template, _, sweep = bench
     text = sweep.read_text()
-    sweep.write_text(replace_line(text, 63, sweep_line(text, 0).replace("code=0 ", "code=63 ")))
+    sweep.write_text(replace_line(text, 127, sweep_line(text, 0).replace("code=0 ", "code=127 ")))
     assert_fails(trim, [template], capsys, "no effect")
 
 

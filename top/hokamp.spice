@@ -1,5 +1,5 @@
 * hokamp: fully-differential sample-and-hold, the level above the leaf cells
-.subckt hokamp vdd vss inp inn outp outn vocm ibias clk trim0 trim1 trim2 trim3 trim4 trim5 ten thp thn cmp
+.subckt hokamp vdd vss inp inn outp outn vocm ibias clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 ten thp thn cmp
 
 * bias and clocks
 xbias vdd vss ibias ncas vcmi vcasn vcasp vcmref vocm bias
@@ -15,7 +15,7 @@ xs2n vdd vss p2 p2b outn botn bootstrap
 xsamp vdd vss botp botn topp topn outp outn vcmi p1 p1e sampler
 
 * the top plate of the outp side feeds the inverting input, so the loop flips around
-xota vdd vss topn topp outp outn vcmc ibias ncas vcasn vcasp trim0 trim1 trim2 trim3 trim4 trim5 ota
+xota vdd vss topn topp outp outn vcmc ibias ncas vcasn vcasp trim0 trim1 trim2 trim3 trim4 trim5 trim6 ota
 xcmfb vdd vss outp outn vcmc vocm vcmref p1 p2 cmfb
 
 * test-mode comparator

@@ -24,7 +24,7 @@ OTAs" (Sabour, Ramezan Pour and Yavari, section III). Every device is sg13_lv, f
 | Cell | Form | Contents |
 |---|---|---|
 | `bias` | xschem, `cells/bias.sch` | wide-swing cascoded NMOS mirrors from the 10 uA bench current, the PMOS diode that sets `vcmi`, cascode gates, CMFB reference, `vocm` divider |
-| `ota` | xschem, `cells/ota.sch`, typed out by `cells/ota_sch.py` | M1/M2 tail-less PMOS pair, M3/M4 sinks, R1/R2, booster (R3/R4, M13 to M17), six-bit balance trim beside M15/M16, cascoded push-pull output (M5 to M12) |
+| `ota` | xschem, `cells/ota.sch`, typed out by `cells/ota_sch.py` | M1/M2 tail-less PMOS pair, M3/M4 sinks, R1/R2, booster (R3/R4, M13 to M17), seven-bit balance trim beside M15/M16, cascoded push-pull output (M5 to M12) |
 | `cmfb` | xschem, `cells/cmfb.sch` | switched-capacitor CMFB, sense caps Cc and refresh caps Cr |
 | `bootstrap` | xschem, `cells/bootstrap.sch`, typed out by `cells/bootstrap_sch.py` | one bootstrapped NMOS switch, used for S1p, S1n, S2p and S2n |
 | `sampler` | xschem, `cells/sampler.sch`, typed out by `cells/sampler_sch.py` | Cs, the bottom-plate switches S1e, the output reset switch |
@@ -42,7 +42,7 @@ OTAs" (Sabour, Ramezan Pour and Yavari, section III). Every device is sg13_lv, f
 | `vocm` | analog out | VDD/2 from an rppd divider, the input common mode for the driver (must be buffered) |
 | `ibias` | analog in | 10 uA sourced into the pin |
 | `clk` | digital in | 20 MHz, 50% duty, low samples and high holds |
-| `trim0` to `trim5` | digital in | booster balance trim, static, code 32 is nominal |
+| `trim0` to `trim6` | digital in | booster balance trim, static, code 64 is nominal |
 | `ten` | digital in | test enable, clocks the latch at the end of each hold |
 | `thp`, `thn` | analog in | latch threshold pair |
 | `cmp` | digital out | latch decision, high when `outp - outn` exceeds `thp - thn` |

@@ -140,3 +140,13 @@ The loop_ac bench reported 269.6 degrees at ss_hot. The hold loop is shunted at 
 R3 and R4 across the top plates, so its gain rises through 0 dB near a few kHz before it falls
 through 0 dB at the crossover. The measurement took the first crossing. It now takes the last one,
 and ss_hot reads 71 degrees.
+
+## Trim step too coarse for the stretch CMRR
+
+The six-bit trim left the worst of the 30 mismatch samples at 54.0 dB (sample 6, `signoff sim
+signoff/hokamp.toml ota_cmrr --corner tt --samples 30`, schematic). Its sweep showed that the
+search was not at fault: the common-mode gain stepped from +0.90 at code 31 to -0.71 at code 32
+against a differential gain of 355, so a step of 0.38% of gm15 and its half step of 0.19% set
+54 dB. A seventh bit below the others, one 0.16u/5u finger on each side, halves the step and keeps
+the range. The same run then gives 60.5 dB worst of 30 (trim codes 38 to 88 of 128), and the
+untrimmed samples run from 26.1 to 59.4 dB at the new nominal code 64.
