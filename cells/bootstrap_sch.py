@@ -11,7 +11,8 @@ sheet.device("nmos", "M1", 0, 0, {"d": "b", "g": "gate", "s": "a"},
 sheet.device("nmos", "M2", 0, 250, {"d": "a", "g": "gate", "s": "bottom"},
              "tracks v(a) onto the bottom plate while the gate is boosted", w="2u", **switch)
 sheet.device("nmos", "M3", 0, 500, {"d": "bottom", "g": "phb", "s": "vss"},
-             "grounds the bottom plate while the cap recharges", w="1u", **switch)
+             "grounds the bottom plate while the cap recharges, 2u to sink the gate charge from m9 against m2",
+             w="2u", **switch)
 sheet.device("pmos", "M4", 700, 0, {"s": "top", "g": "gate", "d": "vdd", "b": "top"},
              "recharges the boot cap in the off phase, well on the top plate", w="1u", **switch)
 sheet.device("pmos", "M5", 700, 250, {"s": "top", "g": "pass", "d": "gate", "b": "top"},
@@ -22,8 +23,9 @@ sheet.device("nmos", "M7", 1400, 0, {"d": "pass", "g": "ph", "s": "bottom"},
              "m5 gate follows the bottom plate, so its vgs stays at vdd", w="1u", **switch)
 sheet.device("nmos", "M8", 1400, 250, {"d": "gate", "g": "vdd", "s": "stack"},
              "cascode, keeps m9 and m11 below vdd while the gate is boosted", w="2u", **switch)
-sheet.device("nmos", "M9", 1400, 500, {"d": "stack", "g": "phb", "s": "vss"},
-             "discharges the gate in 0.1 ns", w="2u", **switch)
+sheet.device("nmos", "M9", 1400, 500, {"d": "stack", "g": "phb", "s": "bottom"},
+             "discharges the gate into the bottom plate, so the stack node never falls ahead of the gate",
+             w="2u", **switch)
 sheet.device("nmos", "M10", 0, 750, {"d": "a", "g": "ph", "s": "bottom"},
              "near minimum, keeps the bottom plate from going below vss at the ph edge", w="0.2u", **switch)
 sheet.device("nmos", "M11", 700, 750, {"d": "vdd", "g": "ph", "s": "stack"},
