@@ -27,3 +27,8 @@ run: netlists
 
 clean:
 	rm -rf build
+
+# every block's shortest bench at the corner crossings, outside CI
+.PHONY: crossings
+crossings: netlists
+	python3 -m measure.crossings

@@ -113,8 +113,8 @@ foreach inst xs1p xs1n xs2p xs2n
   let ds[7] = peak(gate, stack)
   let gs[7] = peak(supply, stack)
   let gd[7] = peak(supply, gate)
-  let ds[8] = peak(stack, vss)
-  let gs[8] = peak(phb, vss)
+  let ds[8] = peak(stack, bottom)
+  let gs[8] = peak(phb, bottom)
   let gd[8] = peak(phb, stack)
   let ds[9] = peak(a, bottom)
   let gs[9] = peak(ph, bottom)

@@ -1,5 +1,7 @@
 bootstrap switch: on-resistance, edges, tracking and oxide stress
 
+* tt when run on its own. The crossings run removes the .lib, .temp and .param vdd lines and lets
+* signoff supply each corner.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27

@@ -1,13 +1,14 @@
 latch block testbench: decisions, decision time, kickback and supply current
 
-* corner: mos_tt, 1.2 V, 27 C. ss_cold takes mos_ss, res_wcs, cap_wcs, 1.08 V and -20 C,
-* ff_cold takes mos_ff, res_bcs, cap_bcs, 1.32 V and -20 C
+* tt when run on its own. The crossings run removes the .lib, .temp and .param vdd lines and lets
+* signoff supply each corner.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include /work/main/build/netlist/latch.spice
-.param vsup=1.2 period=50n
+.include ../../build/netlist/latch.spice
+.param vdd=1.2
+.param period=50n
 .temp 27
 
 .options method=gear reltol=1e-4
@@ -15,16 +16,16 @@ latch block testbench: decisions, decision time, kickback and supply current
 * level is thp - thn. The first evaluation sees level - overdrive, the second and
 * third level + overdrive, so cmp toggles in the second and must hold in the third.
 .param level=0.36 overdrive=5m
-.param vcm={vsup/2}
+.param vcm={vdd/2}
 .param vd1={level-overdrive} vd2={level+overdrive}
 
 * supplies
-Vdd vdd 0 {vsup}
-Vclkdd vddclk 0 {vsup}
+Vdd vdd 0 {vdd}
+Vclkdd vddclk 0 {vdd}
 Vss vss 0 0
 
 * lclk, 20 MHz, through 50 Ohm into the kit clock buffer
-Vclk clksrc 0 pulse(0 {vsup} 5n 100p 100p 24.9n {period})
+Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 24.9n {period})
 Rclk clksrc clkin 50
 Xbuf lclk clkin vddclk vss sg13g2_buf_4
 

@@ -140,3 +140,16 @@ The loop_ac bench reported 269.6 degrees at ss_hot. The hold loop is shunted at 
 R3 and R4 across the top plates, so its gain rises through 0 dB near a few kHz before it falls
 through 0 dB at the crossover. The measurement took the first crossing. It now takes the last one,
 and ss_hot reads 71 degrees.
+
+## Bootstrap cascode over its drain-source rating at turn-off
+
+The stress bench (schematic, step sequence) read 1.80 V drain-source on the cascode M8 of S2 at
+ff_cold and 1.55 V on S1, against the 1.5 V maximum in the sg13_lv model header, and 1.68 V at tt
+and 1.52 V at ss_hot. M9 pulled the stack node to ground within about 50 ps of the phb edge, while
+the gate stayed boosted: M5 still tied it to the boost cap, and M2 held the bottom plate at the input
+until the gate had fallen. M9 now discharges the stack node into the bottom plate instead of ground,
+and M3 is 2u to sink that charge against M2. The stack node can no longer fall below the plate, so
+M8 sees at most the cap voltage, and the gate falls with the plate before it reaches ground. A 4u M3
+turned off faster but drove the gate 1.42 V above the falling plate. Turn-off (gate within 0.2 V of
+the input) now takes up to 190 ps at ff_cold and 370 ps at ss_cold, against 60 and 130 ps before,
+inside the non-overlap gap of 0.43 and 0.93 ns.
