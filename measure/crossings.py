@@ -21,7 +21,8 @@ BENCHES = ["ota_ac", "loop_ac", "booster", "hold", "bootstrap_block", "latch_blo
 BLOCK_DECKS = {"bootstrap_block": "benches/blocks/bootstrap_tb.sp", "latch_block": "benches/blocks/latch_tb.sp"}
 
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
-FIGURE = re.compile(r"^(\w+)=(\S+)$")
+FIGURE = re.compile(r"^(\w+)=\S+$")
+PRINTED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S*)(\s+(at|from)=.*)?$")
 ROW = re.compile(r"^row (\w+), (missed|not measured)")
 
 
@@ -53,44 +54,55 @@ def configuration(crossings, decks):
     return "\n".join(lines) + "\n"
 
 
-def parse(text, bench, corner):
-    """Figures and missed rows of one signoff sim run, or the reason that it gave none."""
+def parse(output, log, bench, corner):
+    """Figures that the deck printed in its log, the rows that signoff found missed, and the
+    reason that the run failed, if it did."""
     figures = {}
     problem = None
-    for line in text.splitlines():
-        match = SUMMARY.match(line.strip())
-        if not match or match.group(1) != bench or match.group(2) != corner:
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match:
             continue
-        for item in match.group(3).split(", "):
-            figure = FIGURE.match(item.strip())
-            if not figure:
+        name, text = match.group(1), match.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            value = float("nan")
+        if value != value:
+            problem = f"figure {name} printed as '{text}'"
+            continue
+        least, greatest = figures.get(name, (value, value))
+        figures[name] = (min(least, value), max(greatest, value))
+
+    # signoff's own line for the run names its error in place of the figures
+    for line in output.splitlines():
+        match = SUMMARY.match(line.strip())
+        if match and match.group(1) == bench and match.group(2) == corner:
+            first = match.group(3).split(", ")[0]
+            if not FIGURE.match(first):
                 problem = match.group(3)
-                break
-            # a name printed more than once reads least..greatest
-            try:
-                values = [float(text) for text in figure.group(2).split("..")]
-            except ValueError:
-                problem = f"unreadable figure {item.strip()}"
-                break
-            if len(values) > 2 or any(value != value for value in values):
-                problem = f"unreadable figure {item.strip()}"
-                break
-            figures[figure.group(1)] = (min(values), max(values))
-        if problem:
-            break
+        elif line.startswith("SIGNOFF ERROR"):
+            problem = line.strip()
+    if not output.strip():
+        problem = "signoff printed nothing"
     if not figures and not problem:
         problem = "no figure printed"
-    missed = sorted({match.group(1) for match in map(ROW.match, text.splitlines()) if match})
+    missed = sorted({match.group(1) for match in map(ROW.match, output.splitlines()) if match})
     return figures, missed, problem
 
 
-def run(config, bench, corner, out):
+def run(config, bench, corner, out, collect=False):
     folder = out / corner / bench
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (out / corner / f"{bench}.log").write_text(text)
-    return parse(text, bench, corner)
+    saved = out / corner / f"{bench}.log"
+    if collect:
+        text = saved.read_text() if saved.exists() else ""
+    else:
+        command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        saved.write_text(text)
+    log = folder / "spec" / bench / corner / "run.log"
+    return parse(text, log.read_text() if log.exists() else "", bench, corner)
 
 
 def table(results, corners, benches):
@@ -128,6 +140,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--corner", action="append", choices=[crossing[0] for crossing in CROSSINGS])
+    parser.add_argument("--collect", action="store_true", help="tabulate the runs already in --out")
     args = parser.parse_args(argv)
     benches = args.bench or BENCHES
     corners = args.corner or [crossing[0] for crossing in CROSSINGS]
@@ -151,7 +164,7 @@ def main(argv=None):
     order = sorted(((bench, corner) for bench in benches for corner in corners),
                    key=lambda job: (job[0] not in ("hold", "latch_block"), job))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {job: pool.submit(run, config, job[0], job[1], out) for job in order}
+        futures = {job: pool.submit(run, config, job[0], job[1], out, args.collect) for job in order}
     results = {job: future.result() for job, future in futures.items()}
 
     text, problems = table(results, corners, benches)

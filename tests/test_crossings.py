@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 if str(ROOT) not in sys.path:
@@ -13,48 +15,69 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def test_figures_of_a_met_run():
-    figures, missed, problem = crossings.parse(case("crossings_met.log"), "hold", "ff_cold")
+# figures and failures of one run
+
+def test_figures_from_the_deck_log():
+    figures, missed, problem = crossings.parse(case("crossings_output.log"), case("crossings_run.log"),
+                                               "bootstrap_block", "ff_low_hot")
     assert problem is None
     assert missed == []
-    assert figures["held_error_mv"] == (1.8532, 1.8532)
-    assert figures["held1"] == (-0.24914, -0.24914)
-    assert len(figures) == 9
+    assert figures["ron_034"] == (125.2166, 125.2166)
+    assert figures["vgs_min"] == (0.9643614, 0.9643614)
+    assert figures["ic1"] == (-1.19992e-10, -1.19992e-10)
+    assert figures["ron_045_ohm"] == (129.233, 129.233)
+    assert "Doing" not in figures and "sample" not in figures
+    assert len(figures) == 7
+
+
+def test_repeated_figure_keeps_its_range_in_either_order():
+    for log in ("eval1 = 1.08\neval1 = 8.7e-07\n", "eval1 = 8.7e-07\neval1 = 1.08\n"):
+        figures, missed, problem = crossings.parse("latch tt: eval1=8.7e-07..1.08\n", log, "latch", "tt")
+        assert problem is None
+        assert figures == {"eval1": (8.7e-07, 1.08)}
 
 
 def test_missed_row_is_listed_with_its_figures():
-    figures, missed, problem = crossings.parse(case("crossings_missed.log"), "stress", "ff_cold")
+    figures, missed, problem = crossings.parse(case("crossings_missed.log"), "boot_vds_max = 1.80498\n",
+                                               "stress", "ff_cold")
     assert problem is None
     assert missed == ["boot_vds"]
-    assert figures == {"boot_vds_max": (1.805, 1.805), "boot_vgs_max": (1.3701, 1.3701),
-                       "boot_vgd_max": (1.3575, 1.3575)}
+    assert figures == {"boot_vds_max": (1.80498, 1.80498)}
 
 
-def test_simulator_error_is_a_problem():
-    figures, missed, problem = crossings.parse(case("crossings_error.log"), "stress", "ff_cold")
-    assert figures == {}
+def test_met_rows_are_not_missed():
+    figures, missed, problem = crossings.parse(case("crossings_met.log"), "held_error_mv = 1.8532\n",
+                                               "hold", "ff_cold")
+    assert (missed, problem) == ([], None)
+
+
+def test_failed_operating_point_is_a_problem():
+    figures, missed, problem = crossings.parse(case("crossings_error.log"), case("crossings_failed_run.log"),
+                                               "stress", "ff_cold")
     assert "no such variable" in problem
     assert missed == ["boot_vds"]
 
 
-def test_other_bench_or_corner_is_not_read():
-    text = case("crossings_met.log")
-    assert crossings.parse(text, "hold", "ss_cold")[2] == "no figure printed"
-    assert crossings.parse(text, "step", "ff_cold")[2] == "no figure printed"
+def test_empty_value_is_a_problem_even_without_signoff_error():
+    output = "hold tt: held_error_mv=1.2\n"
+    problem = crossings.parse(output, case("crossings_failed_run.log"), "hold", "tt")[2]
+    assert "held_error_mv" in problem
+    assert "nan" in crossings.parse(output, "held_error_mv = nan\n", "hold", "tt")[2]
 
 
-def test_empty_and_garbled_output_fail():
-    assert crossings.parse("", "hold", "tt")[2] == "no figure printed"
-    assert "unreadable" in crossings.parse("hold tt: held_error_mv=1.2.3\n", "hold", "tt")[2]
-    assert "unreadable" in crossings.parse("hold tt: held_error_mv=nan\n", "hold", "tt")[2]
-    assert "unreadable" in crossings.parse("hold tt: held_error_mv=1..2..3\n", "hold", "tt")[2]
+def test_missing_or_garbled_input_fails():
+    assert crossings.parse("hold tt: a=1\n", "", "hold", "tt")[2] == "no figure printed"
+    assert crossings.parse("", "held_error_mv = 1\n", "hold", "tt")[2] == "signoff printed nothing"
+    assert "SIGNOFF ERROR" in crossings.parse("SIGNOFF ERROR: bad deck\n", "", "hold", "tt")[2]
+    assert "printed as" in crossings.parse("hold tt: a=1\n", "held_error_mv = 1.2.3\n", "hold", "tt")[2]
 
 
-def test_repeated_figure_keeps_its_range():
-    figures, missed, problem = crossings.parse("latch tt: eval1=1.08..8.7e-07, wrong=0\n", "latch", "tt")
-    assert problem is None
-    assert figures == {"eval1": (8.7e-07, 1.08), "wrong": (0.0, 0.0)}
+def test_signoff_error_of_another_run_is_not_read():
+    output = "hold ss_cold: ngspice: Error: Transient op failed\n"
+    assert crossings.parse(output, "held_error_mv = 2\n", "hold", "ff_cold")[2] is None
 
+
+# table
 
 def test_table_marks_missing_figures_and_missed_rows_in_either_order():
     results = {
@@ -66,6 +89,7 @@ def test_table_marks_missing_figures_and_missed_rows_in_either_order():
     text, problems = crossings.table(results, ["a", "b"], ["hold", "stress"])
     assert "| hold | held_error_mv | 2 | none |" in text
     assert "| stress | rows missed |  | boot_vds |" in text
+    assert "| stress | boot_vds_max | 1.2 | 1.5 to 1.7 |" in text
     assert problems == ["hold at b: no figure printed"]
     swapped = {("stress", "a"): results["stress", "b"], ("stress", "b"): results["stress", "a"]}
     text, problems = crossings.table(swapped, ["a", "b"], ["stress"])
@@ -73,6 +97,8 @@ def test_table_marks_missing_figures_and_missed_rows_in_either_order():
     assert "| stress | boot_vds_max | 1.5 to 1.7 | 1.2 |" in text
     assert problems == []
 
+
+# configuration and decks
 
 def test_configuration_passives_follow_each_crossing():
     text = crossings.configuration(crossings.CROSSINGS, {"latch_block": "build/decks/latch_tb.sp"})
@@ -93,23 +119,19 @@ def test_corner_free_deck_keeps_everything_else():
 .temp 27
 .param vdd=1.2
 .param period=50n
-.include ../../build/netlist/latch.spice
+.include /kit/cells.spice
 Vdd vdd 0 {vdd}
 """
     text = crossings.corner_free(deck)
-    assert text == "title\n.param period=50n\n.include ../../build/netlist/latch.spice\nVdd vdd 0 {vdd}\n"
-
-
-def test_supply_shared_with_other_params_is_refused():
-    try:
-        crossings.corner_free("title\n.param vdd=1.2 period=50n\n")
-    except ValueError as error:
-        assert "own" in str(error)
-    else:
-        raise AssertionError("a .param vdd line with other params was accepted")
+    assert text == "title\n.param period=50n\n.include /kit/cells.spice\nVdd vdd 0 {vdd}\n"
 
 
 def test_relative_include_follows_the_deck():
-    deck = "title\n.include ../../build/netlist/latch.spice\n.include /kit/cells.spice\n"
+    deck = "title\n.include ../../build/netlist/latch.spice\n"
     text = crossings.corner_free(deck, "benches/blocks", "build/crossings/decks")
-    assert text == "title\n.include ../../netlist/latch.spice\n.include /kit/cells.spice\n"
+    assert text == "title\n.include ../../netlist/latch.spice\n"
+
+
+def test_supply_shared_with_other_params_is_refused():
+    with pytest.raises(ValueError, match="own"):
+        crossings.corner_free("title\n.param vdd=1.2 period=50n\n")
