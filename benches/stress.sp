@@ -48,6 +48,7 @@ let supply = v(vdd)
 * port nets of each instance, as wired in the hokamp level
 let index = 0
 foreach inst xs1p xs1n xs2p xs2n
+  unlet a b ph phb
   if index = 0
     let a = v(inp)
     let b = v(xdut.botp)
@@ -57,6 +58,8 @@ foreach inst xs1p xs1n xs2p xs2n
   if index = 1
     let a = v(inn)
     let b = v(xdut.botn)
+    let ph = v(xdut.p1)
+    let phb = v(xdut.p1b)
   end
   if index = 2
     let a = v(outp)
@@ -67,6 +70,8 @@ foreach inst xs1p xs1n xs2p xs2n
   if index = 3
     let a = v(outn)
     let b = v(xdut.botn)
+    let ph = v(xdut.p2)
+    let phb = v(xdut.p2b)
   end
   let index = index + 1
 
@@ -79,6 +84,7 @@ foreach inst xs1p xs1n xs2p xs2n
     let missed = missed + 1
     echo "missed nodes of $inst"
   end
+  unlet gate top bottom pass stack
   let gate = v(xdut.{$inst}.gate)
   let top = v(xdut.{$inst}.top)
   let bottom = v(xdut.{$inst}.bottom)

@@ -125,13 +125,16 @@ def table(results, corners, benches):
                 else:
                     cells.append("none")
             lines.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
-        missed = [f"{corner}: {', '.join(results[bench, corner][1])}" for corner in corners if results[bench, corner][1]]
-        if missed:
+        if any(results[bench, corner][1] for corner in corners):
             lines.append(f"| {bench} | rows missed | " + " | ".join(
                 ", ".join(results[bench, corner][1]) or "" for corner in corners) + " |")
         if not names:
             lines.append(f"| {bench} | no figure | " + " | ".join("none" for _ in corners) + " |")
     return "\n".join(lines) + "\n", problems
+
+
+def now():
+    return datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
 def main(argv=None):
@@ -160,6 +163,9 @@ def main(argv=None):
     for corner in corners:
         (out / corner).mkdir(exist_ok=True)
 
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    started = f"commit {commit or 'unknown'}, started {now()}"
+
     # longest benches first, so the last slot is not left with a whole-circuit run
     order = sorted(((bench, corner) for bench in benches for corner in corners),
                    key=lambda job: (job[0] not in ("hold", "latch_block"), job))
@@ -168,9 +174,10 @@ def main(argv=None):
     results = {job: future.result() for job, future in futures.items()}
 
     text, problems = table(results, corners, benches)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    text = f"Schematic netlists, commit {commit or 'unknown'}, finished {date}.\n\n" + text
+    if not args.collect:
+        (out / "finished.txt").write_text(f"{started}, finished {now()}\n")
+    stamp = out / "finished.txt"
+    text = f"Schematic netlists, {stamp.read_text().strip() if stamp.exists() else 'no finished run'}.\n\n" + text
     (out / "table.md").write_text(text)
     print(text)
     for problem in problems:

@@ -149,7 +149,19 @@ and 1.52 V at ss_hot. M9 pulled the stack node to ground within about 50 ps of t
 the gate stayed boosted: M5 still tied it to the boost cap, and M2 held the bottom plate at the input
 until the gate had fallen. M9 now discharges the stack node into the bottom plate instead of ground,
 and M3 is 2u to sink that charge against M2. The stack node can no longer fall below the plate, so
-M8 sees at most the cap voltage, and the gate falls with the plate before it reaches ground. A 4u M3
-turned off faster but drove the gate 1.42 V above the falling plate. Turn-off (gate within 0.2 V of
-the input) now takes up to 190 ps at ff_cold and 370 ps at ss_cold, against 60 and 130 ps before,
-inside the non-overlap gap of 0.43 and 0.93 ns.
+M8 sees at most the cap voltage, and the gate comes down with the plate before it reaches ground.
+The worst drain-source voltage is now 1.36 V at ff_cold and 1.27 V at tt. A 4u M3 turned off faster
+but drove the gate 1.42 V above the falling plate, and a narrow M9 to ground with a wide M8 still
+left 1.46 V. In the first 420 ns of the step sequence, turn-off (gate within 0.2 V of the input)
+takes up to 190 ps at ff_cold and 370 ps at ss_cold, against 60 and 130 ps before, which is inside
+the non-overlap gap of 0.43 and 0.93 ns. M3 and M9 still see 1.37 V gate-source at ff_cold, where
+p1b and p2b kick 50 mV above the supply as p1 and p2 start to rise.
+
+## Whole-circuit operating point at sf_low_cold
+
+The hold bench found no operating point at the sf, 1.08 V, -20 C crossing. Gmin and source
+stepping both failed with the timestep too small at node ibias, so the run printed no figure. The
+previous bootstrap netlist fails in the same way. A copy of the deck whose supply ramps from 0 to
+VDD in the first 50 ns starts from zero supply, where the operating point is trivial, and held
+every sample within 3.85 mV, so the whole-circuit benches should start from such a ramp at every corner.
+The committed benches do not have it yet.

@@ -1,0 +1,95 @@
+# Corner crossings
+
+CI simulates the four sign-off corners (tt, ss_hot, ss_cold and ff_cold). The supply and
+temperature ranges of the specification (1.08 to 1.32 V, -20 to 85 C) also allow the crossings
+below, where the process, the supply, the temperature and the passives do not move together. They
+are run outside CI with the shortest bench of each block.
+
+| Crossing | MOS | Supply | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| `sf_low_cold` | sf | 1.08 V | -20 C | typ |
+| `sf_low_hot` | sf | 1.08 V | 85 C | typ |
+| `fs_low_cold` | fs | 1.08 V | -20 C | typ |
+| `fs_low_hot` | fs | 1.08 V | 85 C | typ |
+| `ss_cold_bcs` | ss | 1.08 V | -20 C | bcs |
+| `ff_hot_wcs` | ff | 1.32 V | 85 C | wcs |
+| `ff_low_hot` | ff | 1.08 V | 85 C | bcs |
+
+The skewed processes take typical passives. The kit sets the passive corners apart from the MOS
+corner, and neither sf nor fs has a slow or a fast side for them to follow.
+
+## Benches
+
+| Bench | Blocks judged | Deck |
+|---|---|---|
+| `ota_ac` | bias, ota, cmfb | `benches/ota_ac.sp` |
+| `loop_ac` | hold loop and common-mode loop | `benches/loop_ac.sp` |
+| `booster` | ota booster | `benches/booster.sp` |
+| `hold` | whole circuit, so also bootstrap, sampler and clkgen | `benches/hold.sp` |
+| `bootstrap_block` | bootstrap | `benches/blocks/bootstrap_tb.sp` |
+| `latch_block` | latch | `benches/blocks/latch_tb.sp` |
+
+The operating point is found the same way at every corner and crossing. The ac benches start
+from one fixed `.nodeset`, and the hold bench presets the CMFB node through a bench switch for its
+first 2 ns. No value is set for a particular corner.
+
+## Running
+
+`make crossings` netlists the cells and runs `python3 -m measure.crossings`, which:
+
+- writes `build/crossings/crossings.toml`, which includes the sign-off configuration and adds the
+  crossings as corners and the two block testbenches as benches;
+- copies each block testbench to `build/crossings/decks` without its own `.lib`, `.temp` and
+  `.param vdd` lines, so that signoff supplies the models, temperature and supply of each crossing
+  (run on their own, the testbenches stay at tt);
+- runs every bench at every crossing with `signoff sim`, two at a time, into
+  `build/crossings/CROSSING/BENCH`;
+- writes every figure that a deck printed to `build/crossings/table.md`, a repeated figure as its
+  range, and the rows that signoff found missed.
+
+The target exits non-zero when a run crashes, prints no figure or prints a figure that is not a
+number. A row missed at a crossing does not stop it and is listed in the table. `--bench` and
+`--corner` narrow a run, and `--collect` rebuilds the table from the runs already in
+`build/crossings`. A whole run took 12 minutes.
+
+## Results
+
+The run below was made on the schematic netlists with estimated wire loads, at commit e52ccf9
+(bootstrap gate discharged into the bottom plate), and ran on 2026-12-25 from 09:25 to 09:37 UTC. The
+table keeps the figures that have a row or a design budget; `build/crossings/table.md` holds all of
+them.
+
+| Bench | Figure | Limit | sf_low_cold | sf_low_hot | fs_low_cold | fs_low_hot | ss_cold_bcs | ff_hot_wcs | ff_low_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| `ota_ac` | gain_db | ≥ 45 | 52.78 | 47.03 | 52.89 | 47.14 | 51.76 | 51.02 | 45.85 |
+| `ota_ac` | ugf_mhz | ≥ 120 | 250.3 | 168.6 | 249.5 | 166.9 | 215.4 | 211.2 | 164.6 |
+| `loop_ac` | pm_deg | ≥ 60 | 65.96 | 72.61 | 65.97 | 72.69 | 70.29 | 68.08 | 74.46 |
+| `loop_ac` | cm_pm_deg | ≥ 45 | 88.53 | 89.13 | 88.62 | 89.21 | 88.73 | 88.47 | 89.28 |
+| `booster` | inv_gain | -1.1 to -0.9 | -0.9691 | -0.9658 | -0.9706 | -0.9676 | -0.9716 | -0.966 | -0.9642 |
+| `booster` | gm_ratio | 0.9 to 1.1 | 1.047 | 1.039 | 1.039 | 1.034 | 1.037 | 1.041 | 1.042 |
+| `hold` | held_error_mv | ≤ 8 | none | 3.954 | 1.791 | 3.732 | 1.952 | 2.385 | 4.564 |
+| `bootstrap_block` | ron_max_ohm | | 154.7 | 164.9 | 136.5 | 147.8 | 167.1 | 101.9 | 144.9 |
+| `bootstrap_block` | turn_on_ns | | 0.2139 | 0.209 | 0.2132 | 0.2088 | 0.2622 | 0.1278 | 0.172 |
+| `bootstrap_block` | turn_off_ns | | 0.2668 | 0.2752 | 0.2291 | 0.2389 | 0.2795 | 0.1799 | 0.2195 |
+| `bootstrap_block` | hd3_db | | -127 | -122.6 | -133 | -131.7 | -123.6 | -120.7 | -115.5 |
+| `bootstrap_block` | oxide_max_v | | 1.13 | 1.122 | 1.128 | 1.12 | 1.137 | 1.353 | 1.114 |
+| `latch_block` | wrong_decisions | | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `latch_block` | late_decisions | | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `latch_block` | decision_ps | | 489.6 | 465.3 | 497.4 | 475.3 | 721.4 | 260.8 | 377.9 |
+| `latch_block` | kickback_mv | | 2.92 | 3.13 | 3.454 | 3.591 | 2.582 | 4.646 | 3.827 |
+
+Every row with a limit is met where it was measured. The DC gain at `ff_low_hot` (45.85 dB) and
+`sf_low_hot` (47.03 dB) has the least margin, since the low supply and the heat both shorten the
+headroom of the output legs.
+
+## Failures
+
+| Crossing | Bench | Failure |
+|---|---|---|
+| `sf_low_cold` | `hold` | the operating point was not found (gmin and source stepping both fail, "timestep too small" at node ibias), so no sample was held and the run printed no figure |
+
+The same failure comes with the previous bootstrap netlist. A copy of the hold deck whose supply
+ramps from 0 to VDD in its first 50 ns held every sample within 3.85 mV at `sf_low_cold`, so a
+supply ramp at the start of every whole-circuit bench would serve all corners and crossings alike.
+The committed benches do not have it yet, and the row stays unmeasured at this crossing until they
+do.
