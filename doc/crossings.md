@@ -50,7 +50,7 @@ first 2 ns. No value is set for a particular corner.
 The target exits non-zero when a run crashes, prints no figure or prints a figure that is not a
 number. A row missed at a crossing does not stop it and is listed in the table. `--bench` and
 `--corner` narrow a run, and `--collect` rebuilds the table from the runs already in
-`build/crossings`. A whole run took 12 minutes.
+`build/crossings`. A whole run took 12 minutes with two runs at a time.
 
 ## Results
 
@@ -80,7 +80,9 @@ them.
 
 Every row with a limit is met where it was measured. The DC gain at `ff_low_hot` (45.85 dB) and
 `sf_low_hot` (47.03 dB) has the least margin, since the low supply and the heat both shorten the
-headroom of the output legs.
+headroom of the output legs. The bootstrap stress bench, which is not part of the target, was run
+once at `ff_hot_wcs` on the same netlists and read 1.35 V worst drain-source, 1.36 V gate-source
+and 1.35 V gate-drain.
 
 ## Failures
 
