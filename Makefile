@@ -38,3 +38,8 @@ mismatch: netlists
 
 clean:
 	rm -rf build
+
+# every block's shortest bench at the corner crossings, outside CI
+.PHONY: crossings
+crossings: netlists
+	python3 -m measure.crossings
