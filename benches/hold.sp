@@ -1,8 +1,8 @@
 * hold: the whole sample-and-hold at one corner, eight held samples against their inputs
 .include whole_circuit.spice
 
-* supply, test mode off
-vdd vdd 0 {vdd}
+* supply ramped from zero, test mode off
+vdd vdd 0 pwl(0 0 50n {vdd})
 rten ten 0 1k
 
 * 20 MHz clock through 50 ohm, 100 ps edges, low samples and high holds
@@ -14,8 +14,8 @@ vd vd 0 pwl(0 0 787.5n 0.0 787.6n 0.35 837.5n 0.35 837.6n -0.25 887.5n -0.25 887
 + 937.6n -0.05 987.5n -0.05 987.6n 0.05 1037.5n 0.05 1037.6n -0.15 1087.5n -0.15 1087.6n 0.25
 + 1137.5n 0.25 1137.6n -0.35)
 
-* cmfb preset for the first 2 ns
-vcontrol control 0 pwl(0 1 2n 1 2.1n 0)
+* cmfb preset until the supply is up
+vcontrol control 0 pwl(0 1 60n 1 60.1n 0)
 
 .control
 set num_threads=1

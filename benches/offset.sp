@@ -1,8 +1,8 @@
 * offset: held output with the inputs shorted at vocm, whole circuit, trim at its nominal code
 .include whole_circuit.spice
 
-* supply, test mode off
-vdd vdd 0 {vdd}
+* supply ramped from zero, test mode off
+vdd vdd 0 pwl(0 0 50n {vdd})
 rten ten 0 1k
 
 * 20 MHz clock through 50 ohm, 100 ps edges
@@ -12,8 +12,8 @@ rclk clks clk 50
 * no differential input
 vd vd 0 0
 
-* cmfb preset for the first 2 ns
-vcontrol control 0 pwl(0 1 2n 1 2.1n 0)
+* cmfb preset until the supply is up
+vcontrol control 0 pwl(0 1 60n 1 60.1n 0)
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 * sfdr: 0.8 Vppd at 1.09375 MHz, 128 held samples at 20 MS/s after sixteen warm-up periods, test mode on
 .include whole_circuit.spice
 
-* supply, test mode on
-vdd vdd 0 {vdd}
+* supply ramped from zero, test mode on
+vdd vdd 0 pwl(0 0 50n {vdd})
 vten tens 0 {vdd}
 rten tens ten 1k
 
@@ -13,8 +13,8 @@ rclk clks clk 50
 * 7 cycles in 128 samples, so the record is coherent
 vd vd 0 sin(0 0.4 1.09375meg)
 
-* cmfb preset for the first 2 ns
-vcontrol control 0 pwl(0 1 2n 1 2.1n 0)
+* cmfb preset until the supply is up
+vcontrol control 0 pwl(0 1 60n 1 60.1n 0)
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 * step: a 0.8 V differential input step into two stretched holds, whole circuit
 .include whole_circuit.spice
 
-* supply, test mode off
-vdd vdd 0 {vdd}
+* supply ramped from zero, test mode off
+vdd vdd 0 pwl(0 0 50n {vdd})
 rten ten 0 1k
 
 * sixteen ordinary periods let the cmfb settle, then holds of 320 ns from 825 ns and from 1170 ns
@@ -24,8 +24,8 @@ vd vd 0 pwl(0 0.4 37.5n 0.4 37.6n -0.4 87.5n -0.4 87.6n 0.4 137.5n 0.4 137.6n -0
 + 587.6n 0.4 637.5n 0.4 637.6n -0.4 687.5n -0.4 687.6n 0.4 737.5n 0.4 737.6n -0.4 787.5n -0.4
 + 787.6n 0.4 985n 0.4 985.1n -0.4)
 
-* cmfb preset for the first 2 ns
-vcontrol control 0 pwl(0 1 2n 1 2.1n 0)
+* cmfb preset until the supply is up
+vcontrol control 0 pwl(0 1 60n 1 60.1n 0)
 
 .control
 set num_threads=1

@@ -28,7 +28,9 @@ rn inns inn 50
 cl1 outp 0 1p
 cl2 outn 0 1p
 
-* a bench switch ties the cmfb node to the cmfb reference while the control node is high, so each
-* corner starts at its own settled common mode without a corner-specific .ic
+* the transient benches ramp the supply from zero in 50 ns, because the operating point of the
+* powered circuit fails at some crossings, and the unpowered one is found at every corner. A bench
+* switch ties the cmfb node to the cmfb reference while the control node is high, so each corner
+* starts at its own settled common mode without a corner-specific .ic
 scm xdut.vcmc xdut.vcmref control 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
