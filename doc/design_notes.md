@@ -173,5 +173,7 @@ The hold bench found no operating point at the sf, 1.08 V, -20 C crossing. Gmin 
 stepping both failed with the timestep too small at node ibias, so the run printed no figure. The
 previous bootstrap netlist fails in the same way. A copy of the deck whose supply ramps from 0 to
 VDD in the first 50 ns starts from zero supply, where the operating point is trivial, and held
-every sample within 3.85 mV, so the whole-circuit benches should start from such a ramp at every corner.
-The committed benches do not have it yet.
+every sample within 3.85 mV. Every whole-circuit bench but the start-up bench now ramps its supply
+in 50 ns and keeps the CMFB preset closed until 60 ns. The hold bench then reads 4.69 mV at this
+crossing and 1.99 mV at tt (`python3 -m measure.crossings --bench hold --corner sf_low_cold` and
+`signoff sim signoff/hokamp.toml hold --corner tt`, schematic, before the output stage was resized).
