@@ -140,3 +140,91 @@ The loop_ac bench reported 269.6 degrees at ss_hot. The hold loop is shunted at 
 R3 and R4 across the top plates, so its gain rises through 0 dB near a few kHz before it falls
 through 0 dB at the crossover. The measurement took the first crossing. It now takes the last one,
 and ss_hot reads 71 degrees.
+
+## Output legs clipping at the swing peaks
+
+At ss_hot the landed output stage limited the SFDR to 60.4 dB (sfdr bench, schematic), with HD3 as
+the largest spur. An operating point at ±0.2 V per side put M10c 112 mV and M11c 58 mV into triode
+and left M11 17 mV clear. At 85 C and 1.08 V each leg has 0.34 V at the peaks, while the PSP
+saturation voltage of the old fingers at their density was 0.19 to 0.22 V, so the two stacked
+devices could not both stay saturated. The legs now run at about 40 % of the old current per finger:
+M3/M4 have 20 fingers, M5/M6 and M11/M12 six 2u/0.3u fingers, the PMOS mirror twelve and eighteen
+2u/0.13u fingers, and the cascodes 36 (NMOS, 2u/0.3u) and 48 (PMOS, 2u/0.2u) fingers. The cascode
+gates are set from the swing peaks rather than from the common mode (RP 24 um, RN 22 um of rppd),
+which raises vcasp by 190 mV and lowers vcasn by 120 mV at ss_hot. At the ss_hot peaks M10 and M10c
+are now 35 and 15 mV clear of triode, M12 is 43 mV clear and M12c sits 17 mV into triode, which
+keeps slew margin (see the slew entry below). The sfdr bench gives 81.8 dB at ss_hot and 91.2 to
+93.6 dB at the other corners (schematic).
+
+The legs were sized from an open-loop dc sweep of the amplifier with the output difference forced by
+a bench servo and the HD3 of the input error taken at 0.8 Vppd with the loop's feedback factor. It
+agrees with the sfdr bench within 1.5 dB at ss_hot and reads 2 to 4 dB optimistic at the other
+corners, but only when the bench sets vcmc as the switched-capacitor CMFB does (vcmc minus vcmref
+equal to the output common-mode error). A high-gain common-mode servo hides the common-mode error of
+the next entry.
+
+## Output common mode 50 mV low after the CMFB share was doubled
+
+With MC1/MC2 doubled together with the legs, each finger carried about half the current of the
+vcmref replica (MN6, one finger), so the CMFB settled vcmc about 60 mV under vcmref and the output
+common mode at 0.49 V in hold at ss_hot. The lower swing peak then fell on the NMOS legs, and the
+common-mode step on the top plates at each hold edge, which the booster follows through R3/R4 with a
+time constant of about 40 ns, left a slow tail in the differential output. The step bench read 0.089
+% of settling error at ss_hot (schematic). MC1/MC2 stay at three 2u/0.5u fingers, so each carries
+about the replica current, and the common mode sits at 0.527 V at ss_hot (sfdr bench).
+
+## Hold-loop margin lost with wider 0.5 um legs
+
+Doubling the 0.5 um NMOS legs doubled the gate capacitance on A and B. The loop_ac bench at ss_cold
+gave 52 degrees with R1 at 6 um and 58 degrees at 5 um, and R1 at 4 um restored 65 degrees but left
+46.6 dB of gain at ss_hot. With L = 0.3 um for M3 to M6 and M11/M12 the gate capacitance on A falls
+by about 40 %, and with L = 0.13 um for M7 to M10 the mirror pole moves up. The output legs also run
+at less current (M3 at 20 fingers), which lowers the crossover and raises the output resistance, so
+R1 stays at 6 um. MC1/MC2 keep 0.5 um to match the vcmref replica. The margin is now 64.6 degrees at
+ss_cold and 65.8 to 69.8 degrees at the other corners (loop_ac, schematic).
+
+## Slew rate without room for wiring
+
+The landed stage gave 201.5 V/us at ss_hot, so 20 fF of wiring on A, B or the outputs took it under
+200 V/us. At the steepest point of the step M9 and M12 were 90 to 110 mV into triode while their
+cascodes had 140 to 170 mV to spare, because a fixed cascode gate lets the drain of the lower device
+follow the cascode's gate-source voltage at the slew current. Wider legs at 0.5 um gave only 215 to
+221 V/us, since the gate drive on A then ran short as well. The 0.3 um NMOS fingers and the 0.13 um
+PMOS mirror carry more current at the same gate drive and drain voltage, the low-density cascodes
+add little gate-source voltage at the slew current, and R1 at 6 um keeps the gate drive. vcasn sits
+about 40 mV above the value that would balance the NMOS stack at the lower peak, because each 10 mV
+of it is worth about 2.7 V/us at ss_hot. The step bench gives 250.2 V/us (falling) at ss_hot and 301
+to 367 V/us at the other corners (schematic). With 20 fF more on A and on B it gives 246.7 V/us at
+ss_hot.
+
+## Booster sink at the edge of triode
+
+M17 sat at the drain voltage that ncas leaves under M17c, 177 mV at ss_hot against a saturation
+voltage of 186 mV (9 mV into triode), and 17 mV clear at ff_cold. MN7 is now 1u/2u, which raises
+ncas by 60 to 90 mV, so M17 is 73, 57, 78 and 82 mV clear of triode at ss_hot, ss_cold, tt and
+ff_cold (operating point, schematic) and still carries 40.2 uA at ss_hot. The same shift moves every
+mirror that ncas cascodes, so M17 still copies MB2. MB1c, whose drain is the reference diode node,
+runs 55 mV into triode at ss_hot, so nb1 sits 11 mV under n17. The booster figures do not move
+(inv_gain -0.971 and gm_ratio 1.032 at ss_hot, booster bench, schematic).
+
+## Step error at ss_cold from the mirror's drain-induced barrier lowering
+
+With the 0.13 um PMOS mirror, M10 runs at a much lower drain voltage than its diode M8, and the
+barrier lowering at that length lowers its share of the mirror current. The CMFB share MC1/MC2 is
+the small difference between the M10 and M12 currents, so the output common mode falls to 0.49 V at
+ss_cold (sfdr bench, cm_start) and the booster tail of the previous common-mode entry returns. The
+step bench gives 0.076 % at ss_cold (schematic), inside the 0.1 % limit, while the other corners
+stay at 0.007 to 0.016 %. A 0.2 um or 0.15 um mirror, a 19- or 20-finger M9/M10 and a 5-finger
+M11/M12 each brought the common mode closer to vocm but cost the slew rate at ss_hot or the margin
+at ss_cold (table below, step and loop_ac benches, schematic).
+
+| Change | Common mode at ss_cold | Step error at ss_cold | Slew at ss_hot | Margin at ss_cold |
+|---|---|---|---|---|
+| as built | 488 mV | 0.076 % | 250.2 V/us | 64.6 deg |
+| M7 to M10 at 0.2 um | 532 mV | 0.021 % | 229.7 V/us | 59.8 deg |
+| M7 to M10 at 0.15 um | 511 mV | 0.059 % | 241.5 V/us | 62.7 deg |
+| M9/M10 at 20 fingers | 508 mV | 0.065 % | 239.8 V/us | 63.2 deg |
+| M11/M12 at 5 fingers, M9/M10 at 19 | 520 mV | 0.048 % | 212.1 V/us | 65.8 deg |
+
+The common-mode column comes from the dc sweep of the first entry. A fix that keeps the 0.13 um
+mirror is a common-mode reference that tracks the mirror, which lies in the CMFB and bias blocks.
