@@ -23,17 +23,19 @@ box 0 0 0 0
 set cursor 0.0
 set supply_x 57.0
 
-# trim switches: per bit, a column each for MS15, MI and MS16, pmos above nmos
-set bit_x {}
+# trim switches: per bit, a column each for MS15, MI and MS16, pmos above nmos; bit 0 is the
+# outermost column on the left
+set bit_x {-19.6}
 foreach side {-1 1} {
     foreach k {2 1 0} {
         lappend bit_x [expr {$side * (4.0 + 5.2 * $k)}]
     }
 }
 set bit_x [lsort -real $bit_x]
+set bits {0 1 2 3 4 5 6}
 set switch_p {}
 set switch_n {}
-foreach bit {0 1 2 3 4 5} x [lrange $bit_x 0 5] {
+foreach bit $bits x $bit_x {
     set left [expr {$x - 1.4}]
     set right [expr {$x + 1.4}]
     lappend switch_p [list mos MS15p_$bit sg13_lv_pmos $left 0.3 0.13 1 [list d g15_$bit s tie_p g trim$bit]]
@@ -43,16 +45,15 @@ foreach bit {0 1 2 3 4 5} x [lrange $bit_x 0 5] {
     lappend switch_n [list mos MI${bit}n sg13_lv_nmos $x 0.3 0.13 1 [list d trimb$bit s tie_n g trim$bit]]
     lappend switch_n [list mos MS16n_$bit sg13_lv_nmos $right 0.3 0.13 1 [list d g16_$bit s vrep g trimb$bit]]
 }
-channel trims {{trim0 trim1 trim2 trim3 trim4 trim5} {trimb0 trimb1 trimb2 trimb3 trimb4 trimb5}}
+channel trims [list [lmap bit $bits {set _ trim$bit}] [lmap bit $bits {set _ trimb$bit}]]
 row p up trims switch $switch_p
-channel switch {tie_p {g15_0 g15_1 g15_2 g15_3 g15_4 g15_5} {g16_0 g16_1 g16_2 g16_3 g16_4 g16_5}
-    {trimb0 trimb1 trimb2 trimb3 trimb4 trimb5} vrep tie_n}
+channel switch [list tie_p [lmap bit $bits {set _ g15_$bit}] [lmap bit $bits {set _ g16_$bit}] \
+    [lmap bit $bits {set _ trimb$bit}] vrep tie_n]
 row n down switch switch_gates $switch_n
 
 # booster sink, cascoded
 set sink [pack [list [mos_width 4 1 4] [mos_width 4 1 4]] 1.0]
-channel switch_gates {{trim0 trim1 trim2 trim3 trim4 trim5} {trimb0 trimb1 trimb2 trimb3 trimb4 trimb5}
-    ncas nbias}
+channel switch_gates [list [lmap bit $bits {set _ trim$bit}] [lmap bit $bits {set _ trimb$bit}] ncas nbias]
 row n up switch_gates sink [list \
     [list mos M17c sg13_lv_nmos [lindex $sink 0] 4 1 4 {d vrep s n17 g ncas}] \
     [list mos M17 sg13_lv_nmos [lindex $sink 1] 4 1 4 {d n17 s tie_n g nbias}]]
@@ -122,7 +123,8 @@ row p up sense_bottom pair $array_items(1)
 channel pair {a vrep b tie_p}
 row p down pair pair_gates $array_items(2)
 
-# balance trim: 0.16u/2.5u fingers beside the replicas, code side left, complement right
+# balance trim: 0.16u/2.5u fingers beside the replicas, code side left, complement right, and the
+# half-step bit 0 of one 0.16u/5u finger at the outer ends of the bit 5 row
 set trim_width [mos_width 0.16 2.5 16]
 set halves [list [expr {-($trim_width / 2.0 + 0.5)}] [expr {$trim_width / 2.0 + 0.5}]]
 proc trim_pair {bit suffix fingers} {
@@ -131,19 +133,22 @@ proc trim_pair {bit suffix fingers} {
         [list mos MT15_$bit$suffix sg13_lv_pmos [lindex $halves 0] 0.16 2.5 $fingers [list d a s tie_p g g15_$bit]] \
         [list mos MT16_$bit$suffix sg13_lv_pmos [lindex $halves 1] 0.16 2.5 $fingers [list d b s tie_p g g16_$bit]]]
 }
-channel pair_gates {inp inn vrep tie_p {g15_5 g16_5}}
-row p up pair_gates trim_top [trim_pair 5 a 16]
+channel pair_gates {inp inn vrep tie_p {g15_6 g16_6}}
+row p up pair_gates trim_top [trim_pair 6 a 16]
 channel trim_top {{a b} tie_p}
-row p down trim_top trim_middle [trim_pair 5 b 16]
-channel trim_middle {{g15_5 g16_5} {g15_4 g16_4}}
-row p up trim_middle trim_bottom [trim_pair 4 "" 16]
+row p down trim_top trim_middle [trim_pair 6 b 16]
+channel trim_middle {{g15_6 g16_6} {g15_5 g16_5} {g15_0 g16_0}}
+set half_step [expr {$trim_width + 1.5 + [mos_width 0.16 5 1] / 2.0}]
+row p up trim_middle trim_bottom [concat [trim_pair 5 "" 16] [list \
+    [list mos MT15_0 sg13_lv_pmos [expr {-$half_step}] 0.16 5 1 {d a s tie_p g g15_0}] \
+    [list mos MT16_0 sg13_lv_pmos $half_step 0.16 5 1 {d b s tie_p g g16_0}]]]
 # the small bits sit on the contact grid of the row above, so both rows share one drain track;
 # each starts one contact after the last, and its drain and source swap to keep the grid's order
 set trim_pitch [pitch_of 0.16 2.5]
 set items {}
 set position 0
-foreach bit {3 2 1 0} {
-    set fingers [expr {1 << $bit}]
+foreach bit {4 3 2 1} {
+    set fingers [expr {1 << ($bit - 1)}]
     set offset [expr {0.8 + ($position + $fingers / 2.0) * $trim_pitch}]
     set even [expr {$position % 2 == 0}]
     set inner_is_drain [expr {$fingers % 2 == 0}]
@@ -190,7 +195,7 @@ foreach letter $sink_pattern x $sink_x {
         }
     }
 }
-channel trim_gates {g15_3 g16_3 g15_2 g16_2 g15_1 g16_1 g15_0 g16_0 c tie_n}
+channel trim_gates {g15_4 g16_4 g15_3 g16_3 g15_2 g16_2 g15_1 g16_1 c tie_n}
 row n up trim_gates sinks $items
 
 # class-AB output stage, outp side left and outn side right
@@ -235,16 +240,16 @@ draw_rows
 rect nwell [expr {-$supply_x + 1.0}] $well_bottom [expr {$supply_x - 1.0}] $well_top
 
 # links between channels on metal4
-foreach bit {0 1 2 3 4 5} x [lrange $bit_x 0 5] {
+foreach bit $bits x $bit_x {
     link trim$bit [expr {$x - 0.7}] trims switch_gates
     link trimb$bit [expr {$x + 0.7}] trims switch
     link trimb$bit [expr {$x + 0.7}] switch switch_gates
-    set gate_channel [expr {$bit == 5 ? "pair_gates" : ($bit == 4 ? "trim_middle" : "trim_gates")}]
+    set gate_channel [expr {$bit == 6 ? "pair_gates" : ($bit in {0 5} ? "trim_middle" : "trim_gates")}]
     link g15_$bit [expr {$x - 2.0}] switch $gate_channel
     link g16_$bit [expr {$x + 2.0}] switch $gate_channel
 }
-link g15_5 [lindex $bit_x 5] pair_gates trim_middle
-link g16_5 [expr {[lindex $bit_x 5] + 2.0}] pair_gates trim_middle
+link g15_6 [lindex $bit_x 6] pair_gates trim_middle
+link g16_6 [expr {[lindex $bit_x 6] + 2.0}] pair_gates trim_middle
 link vrep 0.0 switch sink
 link vrep 0.0 sink sense_bottom
 link vrep 0.0 sense_bottom pair
@@ -292,7 +297,7 @@ proc port_on {net channel x {layer metal3}} {
     set y [track_of $channel $net]
     pin $net $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
-foreach bit {0 1 2 3 4 5} x [lrange $bit_x 0 5] {
+foreach bit $bits x $bit_x {
     port_on trim$bit trims [expr {$x - 0.7}]
 }
 port_on inp sink -19.0
