@@ -35,23 +35,29 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
 
+# the ota's fingers joined into the schematic's devices, for the whole-circuit benches
+JOINED := build/extracted/ota_joined.spice
+$(JOINED): build/layout/ota.gds build/netlist/ota.spice layout/fingers.py
+	signoff extract signoff/ota.toml ota
+	python3 layout/fingers.py build/extracted/ota.spice build/netlist/ota.spice -o $@
+
 pictures: layout
 	for cell in $(DRAWN); do klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
 
-test: netlists layout
+test: netlists layout $(JOINED)
 	python3 -m pytest -q tests
 	$(MAKE) rules
 	signoff run signoff/cmfb.toml
 	signoff run signoff/ota.toml
 	signoff run signoff/hokamp.toml
 
-run: netlists
+run: netlists $(JOINED)
 	signoff sim signoff/hokamp.toml hold --corner tt
 	grep '^sample' build/signoff/hokamp.sim.hold/spec/hold/tt/run.log
 
 # outside CI: sfdr over 10 mismatch samples and the untrimmed offset of 30, at tt
 MISMATCH_JOBS ?= 4
-mismatch: netlists
+mismatch: netlists $(JOINED)
 	@mkdir -p build/mismatch
 	signoff sim benches/mismatch.toml sfdr --corner tt --samples 10 -j $(MISMATCH_JOBS) --out build/mismatch/sfdr \
 		2>&1 | tee build/mismatch/sfdr.log
@@ -63,5 +69,5 @@ clean:
 
 # every block's shortest bench at the corner crossings, outside CI
 .PHONY: crossings
-crossings: netlists
+crossings: netlists $(JOINED)
 	python3 -m measure.crossings

@@ -1,0 +1,168 @@
+"""Join the fingers that Magic extracts one by one into the devices of the schematic.
+
+Magic writes every finger of a MOS as a device of its own, and the PSP model is evaluated once per
+device, so a whole-circuit transient on the raw extraction runs about three times slower than on the
+schematic. Fingers are joined only up to the schematic's own devices: a device of ng fingers becomes
+one device again, while repeated unit instances (the matched array) stay apart, so every instance
+keeps its own mismatch draw. Capacitors, resistors and dummies are copied as they are.
+"""
+import argparse
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text, where):
+    try:
+        if text[-1].lower() in SCALE:
+            return float(text[:-1]) * SCALE[text[-1].lower()]
+        return float(text)
+    except (ValueError, IndexError):
+        raise NetlistError(f"{where}: {text!r} is not a number") from None
+
+
+def logical_lines(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"{path} cannot be read ({error.strerror})") from None
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{path}:{number} continues no line")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def mos(line, where):
+    """(name, [d, g, s, b], model, {parameter: text}) of a MOS line, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or fields[0][0] not in "xX" or fields[5] not in MODELS:
+        return None
+    parameters = {}
+    for field in fields[6:]:
+        name, separator, text = field.partition("=")
+        if not separator or not text:
+            raise NetlistError(f"{where}: {field!r} is not a parameter")
+        parameters[name.lower()] = text
+    for name in ("w", "l"):
+        if name not in parameters:
+            raise NetlistError(f"{where}: {fields[0]} has no {name}")
+    return fields[0], fields[1:5], fields[5], parameters
+
+
+def kind(nets, model, parameters, where):
+    """What makes fingers interchangeable: terminals with drain and source unordered, model, l, finger width."""
+    drain, gate, source, bulk = nets
+    fingers = value(parameters.get("ng", "1"), where)
+    if fingers < 1 or fingers != int(fingers):
+        raise NetlistError(f"{where}: ng={parameters.get('ng')} is not a finger count")
+    width = value(parameters["w"], where) / fingers
+    return (tuple(sorted((drain, source))), gate, bulk, model,
+            round(value(parameters["l"], where) * 1e9, 3), round(width * 1e9, 3)), int(fingers)
+
+
+def schematic_devices(path):
+    """{kind: [finger count of each device]}, in the schematic's order."""
+    devices = defaultdict(list)
+    for number, line in logical_lines(path):
+        where = f"{path}:{number}"
+        device = mos(line, where)
+        if device:
+            key, fingers = kind(*device[1:], where)
+            devices[key].append(fingers)
+    if not devices:
+        raise NetlistError(f"{path} holds no MOS device")
+    return devices
+
+
+def joined(group, where):
+    """One device line for fingers that share their nets, in the orientation of the first."""
+    name, nets, model, _ = group[0]
+    drain = nets[0]
+    width = 0.0
+    junctions = dict.fromkeys(JUNCTIONS, 0.0)
+    for _, finger_nets, _, parameters in group:
+        width += value(parameters["w"], where)
+        flipped = finger_nets[0] != drain
+        for side in JUNCTIONS:
+            if side in parameters:
+                target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[side] if flipped else side
+                junctions[target] += value(parameters[side], where)
+    fields = [name, *nets, model, f"w={width:.6g}", f"l={group[0][3]['l']}", f"ng={len(group)}"]
+    fields += [f"{side}={junctions[side]:.6g}" for side in JUNCTIONS if side in group[0][3]]
+    fields += [f"{key}={text}" for key, text in group[0][3].items() if key not in ("w", "l", "ng", "m", *JUNCTIONS)]
+    return " ".join(fields)
+
+
+def join(extracted, schematic):
+    wanted = schematic_devices(schematic)
+    lines = logical_lines(extracted)
+    fingers = defaultdict(list)
+    first_line = {}
+    for index, (number, line) in enumerate(lines):
+        where = f"{extracted}:{number}"
+        device = mos(line, where)
+        if not device:
+            continue
+        key, count = kind(*device[1:], where)
+        if key not in wanted:
+            continue
+        if count != 1:
+            raise NetlistError(f"{where}: {device[0]} already has {count} fingers")
+        fingers[key].append(device)
+        first_line.setdefault(key, index)
+
+    # each schematic device takes its share of fingers in the order of the extraction
+    replacement = {}
+    for key, counts in wanted.items():
+        found = fingers.get(key, [])
+        if len(found) != sum(counts):
+            terminals = " ".join(key[0]) + f" gate {key[1]}"
+            raise NetlistError(f"{extracted} has {len(found)} fingers of {key[3]} ({terminals}, "
+                               f"l={key[4]:g} nm, w={key[5]:g} nm), the schematic {sum(counts)}")
+        start = 0
+        devices = []
+        for count in counts:
+            devices.append(joined(found[start:start + count], extracted))
+            start += count
+        replacement[first_line[key]] = devices
+
+    output = []
+    for index, (number, line) in enumerate(lines):
+        device = mos(line, f"{extracted}:{number}")
+        if device and kind(*device[1:], f"{extracted}:{number}")[0] in wanted:
+            output.extend(replacement.pop(index, []))
+        else:
+            output.append(line)
+    return "\n".join(output) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="layout/fingers.py", description=__doc__.splitlines()[0])
+    parser.add_argument("extracted")
+    parser.add_argument("schematic")
+    parser.add_argument("-o", "--output", required=True)
+    options = parser.parse_args(argv)
+    try:
+        text = join(options.extracted, options.schematic)
+    except NetlistError as error:
+        print(f"fingers: {error}", file=sys.stderr)
+        return 1
+    Path(options.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import fingers  # noqa: E402
+
+SCHEMATIC = """.subckt amp vdd vss a b out
+XM1_0 a in vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+XM1_1 a in vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+XM3 a c vss vss sg13_lv_nmos w=6u l=0.3u ng=3 m=1
+XR1 a c vss rppd w=1e-6 l=6e-6 m=1
+.ends
+"""
+
+# three M3 fingers, one of them drawn with drain and source swapped, two M1 units and a dummy
+EXTRACTED = """.subckt amp vdd vss a b out
+X0 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u w=2u l=0.3u pre_layout=0
+X1 vdd in a vdd sg13_lv_pmos ad=1p pd=6u as=1p ps=6u w=5u l=0.5u pre_layout=0
+X2 vss c a vss sg13_lv_nmos ad=0.25p pd=2u as=0.5p ps=3u w=2u l=0.3u pre_layout=0
+X3 vss vss vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=2u l=0.3u pre_layout=0
+X4 a in vdd vdd sg13_lv_pmos ad=1p pd=6u as=1p ps=6u w=5u l=0.5u pre_layout=0
+X5 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u w=2u l=0.3u pre_layout=0
+X6 a c vss rppd l=6u w=1u
+C0 a vss 1.5e-15
+.ends
+"""
+
+
+def write(tmp_path, extracted=EXTRACTED, schematic=SCHEMATIC):
+    (tmp_path / "x.spice").write_text(extracted)
+    (tmp_path / "s.spice").write_text(schematic)
+    return tmp_path / "x.spice", tmp_path / "s.spice"
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and len(fields) > 5 and fields[5].startswith("sg13"):
+            found[fields[0]] = (fields[1:5], dict(field.split("=") for field in fields[6:]))
+    return found
+
+
+def test_fingers_join_into_schematic_device(tmp_path):
+    text = fingers.join(*write(tmp_path))
+    found = devices(text)
+    nets, parameters = found["X0"]
+    assert nets == ["a", "c", "vss", "vss"]
+    assert float(parameters["w"]) == pytest.approx(6e-6)
+    assert parameters["ng"] == "3"
+    # the swapped finger adds its source side to the drain
+    assert float(parameters["ad"]) == pytest.approx(1.5e-12)
+    assert float(parameters["as"]) == pytest.approx(0.75e-12)
+    assert float(parameters["pd"]) == pytest.approx(9e-6)
+    assert parameters["pre_layout"] == "0"
+    assert "X2" not in found and "X5" not in found
+
+
+def test_units_and_dummies_stay_apart(tmp_path):
+    found = devices(fingers.join(*write(tmp_path)))
+    assert sorted(found) == ["X0", "X1", "X3", "X4"]
+    assert found["X1"][1]["ng"] == "1" and found["X4"][1]["ng"] == "1"
+    assert float(found["X1"][1]["w"]) == pytest.approx(5e-6)
+
+
+def test_other_lines_are_kept(tmp_path):
+    text = fingers.join(*write(tmp_path))
+    assert "X6 a c vss rppd l=6u w=1u" in text
+    assert "C0 a vss 1.5e-15" in text
+    assert text.splitlines()[0] == ".subckt amp vdd vss a b out"
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5], [5, 4, 3, 2, 1, 0]])
+def test_join_in_either_order(tmp_path, order):
+    lines = EXTRACTED.splitlines()
+    body = [lines[1 + index] for index in order]
+    text = fingers.join(*write(tmp_path, "\n".join([lines[0], *body, *lines[7:]]) + "\n"))
+    joined = [entry for entry in devices(text).values() if entry[1].get("ng") == "3"]
+    assert len(joined) == 1
+    assert float(joined[0][1]["w"]) == pytest.approx(6e-6)
+    drain_area = joined[0][1]["ad"] if joined[0][0][0] == "a" else joined[0][1]["as"]
+    assert float(drain_area) == pytest.approx(1.5e-12)
+
+
+def test_missing_finger_fails(tmp_path):
+    extracted = EXTRACTED.replace("X5 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u w=2u l=0.3u pre_layout=0\n", "")
+    with pytest.raises(fingers.NetlistError, match="2 fingers"):
+        fingers.join(*write(tmp_path, extracted))
+
+
+def test_wrong_length_fails(tmp_path):
+    extracted = EXTRACTED.replace("X5 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u w=2u l=0.3u",
+                                  "X5 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u w=2u l=0.4u")
+    with pytest.raises(fingers.NetlistError, match="the schematic 3"):
+        fingers.join(*write(tmp_path, extracted))
+
+
+@pytest.mark.parametrize("garbled, words", [
+    ("w=2x l=0.3u", "not a number"), ("w= l=0.3u", "not a parameter"), ("w=2u", "has no l"), ("w=2u l0.3u", "not a parameter"),
+])
+def test_garbled_device_fails(tmp_path, garbled, words):
+    extracted = EXTRACTED.replace("X0 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u w=2u l=0.3u",
+                                  f"X0 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u {garbled}")
+    with pytest.raises(fingers.NetlistError, match=words):
+        fingers.join(*write(tmp_path, extracted))
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    _, schematic = write(tmp_path)
+    code = fingers.main([str(tmp_path / "none.spice"), str(schematic), "-o", str(tmp_path / "out.spice")])
+    assert code == 1
+    assert "cannot be read" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_schematic_without_mos_fails(tmp_path):
+    with pytest.raises(fingers.NetlistError, match="no MOS"):
+        fingers.join(*write(tmp_path, schematic=".subckt amp a\n.ends\n"))
