@@ -20,8 +20,8 @@ them eased a requirement.
        the residual (gm1 - gm15) - (gm2 - gm16) carries a per-instance sigma(L) that area does
        not shrink (about 37 dB expected).
      - fatal to cmrr
-     - A six-bit balance trim of 0.16u/5u replica fingers beside M15 and M16, set per sample by a
-       search. M1, M2, M15 and M16 are eight repeated unit instances each. The untrimmed CMRR is
+     - A balance trim of 0.16u replica fingers beside M15 and M16, set per sample by a search
+       (seven bits since R18). M1, M2, M15 and M16 are eight repeated unit instances each. The untrimmed CMRR is
        printed beside the trimmed one.
      - ``ota_cmrr`` with 30 samples (``cmrr_db``, ``cmrr_untrimmed_db``, ``trim_code``) and the
        trim-search tests in ``tests/test_measure.py``
@@ -96,3 +96,50 @@ them eased a requirement.
        are drawn, and fail when either is missing. Until then they are met on the schematic
        only.
      - ``layout`` in ``signoff/pending``
+   * - R13
+     - The output legs clip at the swing peaks and set the SFDR. At ss_hot with 0.2 V per side,
+       M10c was 112 mV and M11c 58 mV into triode, and the hold amplifier added an HD3 of
+       -60.5 dBc (SFDR 60.4 dB).
+     - fatal to sfdr margin
+     - The output legs run at about 40% of their former current density (2u/0.3u NMOS and 2u/0.13u
+       PMOS fingers), and the cascode gates are set from the swing peaks (RP and RN of the bias
+       cell). SFDR at ss_hot is 81.8 dB on the schematic.
+     - ``sfdr`` at every corner
+   * - R14
+     - Slew has no room for wiring. 20 fF on A and B or on the outputs takes ss_hot under
+       200 V/us, because M10 and M11 go into triode under fixed cascode gates.
+     - fatal to slew_rise and slew_fall once extracted
+     - The same resizing as R13, with vcasn about 40 mV high. 250 V/us at ss_hot on the schematic,
+       and 246.7 V/us with 20 fF more on A and on B.
+     - ``step`` at every corner, on the extracted ota and cmfb
+   * - R15
+     - The booster sink M17 sits at the edge of triode (-9 mV at ss_hot, +17 mV at ff_cold).
+     - degrades booster_inversion
+     - ncas is raised by a 1u/2u MN7 in the bias cell. M17 is 57 to 82 mV clear of triode.
+     - ``booster`` at every corner, and an operating-point print of M17
+   * - R16
+     - The bootstrap cascode M8 reaches 1.55 V (S1) and 1.75 V (S2) drain-source at ff_cold, over
+       the 1.5 V of the sg13_lv model, because the stack node falls before the gate.
+     - device rating exceeded
+     - M9 discharges the stack node into the bottom plate, with a 2u M3. 1.36 V worst at ff_cold.
+     - ``stress`` (row ``boot_vds`` of the project's own, at every corner)
+   * - R17
+     - The slew rows read outp - outn, which the documents did not say.
+     - a row could be read two ways
+     - The README states that the rows read the differential output, and ``step`` prints each
+       output's own rates (``slew_outp_rise_vus`` and the others).
+     - ``step``, and the single-output cases of the step tests
+   * - R18
+     - A six-bit trim step of 0.38% of gm15 leaves up to half a step, so the worst of 30 samples
+       stayed at 54.0 dB against the 60 dB stretch row.
+     - misses the stretch CMRR row
+     - A seventh bit of one 0.16u/5u finger halves the step at the same range. The nominal code is
+       now 64.
+     - ``ota_cmrr`` with 30 samples
+   * - R19
+     - The whole-circuit operating point fails at the sf, 1.08 V, -20 C crossing, so the hold
+       bench printed nothing there.
+     - a check could not run at a crossing
+     - Every whole-circuit bench but ``startup`` ramps its supply from zero in 50 ns, which finds
+       the operating point at every corner and crossing by one method.
+     - ``make crossings`` (``hold`` at every crossing)

@@ -24,13 +24,37 @@ OTAs" (Sabour, Ramezan Pour and Yavari, section III). Every device is sg13_lv, f
 | Cell | Form | Contents |
 |---|---|---|
 | `bias` | xschem, `cells/bias.sch` | wide-swing cascoded NMOS mirrors from the 10 uA bench current, the PMOS diode that sets `vcmi`, cascode gates, CMFB reference, `vocm` divider |
-| `ota` | xschem, `cells/ota.sch`, typed out by `cells/ota_sch.py` | M1/M2 tail-less PMOS pair, M3/M4 sinks, R1/R2, booster (R3/R4, M13 to M17), seven-bit balance trim beside M15/M16, cascoded push-pull output (M5 to M12) |
-| `cmfb` | xschem, `cells/cmfb.sch` | switched-capacitor CMFB, sense caps Cc and refresh caps Cr |
+| `ota` | xschem, `cells/ota.sch`, typed out by `cells/ota_sch.py`; drawn by `layout/ota.tcl` | M1/M2 tail-less PMOS pair, M3/M4 sinks, R1/R2, booster (R3/R4, M13 to M17), seven-bit balance trim beside M15/M16, cascoded push-pull output (M5 to M12) |
+| `cmfb` | xschem, `cells/cmfb.sch`; drawn by `layout/cmfb.tcl` | switched-capacitor CMFB, sense caps Cc and refresh caps Cr |
 | `bootstrap` | xschem, `cells/bootstrap.sch`, typed out by `cells/bootstrap_sch.py` | one bootstrapped NMOS switch, used for S1p, S1n, S2p and S2n |
 | `sampler` | xschem, `cells/sampler.sch`, typed out by `cells/sampler_sch.py` | Cs, the bottom-plate switches S1e, the output reset switch |
 | `clkgen` | xschem, `cells/clkgen.sch`, typed out by `cells/clkgen_sch.py` | non-overlapping phases and the latch clock from kit standard cells |
 | `latch` | xschem, `cells/latch.sch`, typed out by `cells/latch_sch.py` | StrongARM comparator with two input pairs and an SR output latch |
 | `hokamp` | SPICE, `top/hokamp.spice` | the level above, wiring the leaves |
+
+## Layout
+
+The core, `ota` and `cmfb`, is drawn by short Magic Tcl scripts that place the kit's devices from
+Magic's generators and draw straight wires. `layout/common.tcl` holds their shared steps: a row of
+devices between two channels of metal3 tracks, each terminal climbing on metal2 to the track that
+the script assigns to its net, and metal4 links between channels. The scripts name every track and
+link by hand. No GDS is committed, and `make layout` writes it to `build/layout`.
+
+| Cell | Area | Matching |
+|---|---|---|
+| `ota` | @OTA_AREA@ um² | M1, M2, M15 and M16 are one common-centroid array of 5u/0.5u units (two rows of `ABCDDCBAABCDDCBA`) with a dummy at each end, and M13 and M14 are the outer units of those rows. M3/M4 are interdigitated in ABBA groups with dummies, R1/R2 sit between them, and R3/R4 are 32 interleaved 30 um segments each with dummies. The trim's code and complement halves mirror each other about the centre |
+| `cmfb` | @CMFB_AREA@ um² | CR1, CC1, CC2 and CR2 are placed mirror-symmetric about the centre, so each pair sees the same surroundings |
+
+![ota layout](doc/ota_layout.png)
+
+The benches of `signoff/hokamp.toml` simulate the extracted `ota` and `cmfb` made in the same run.
+Magic extracts each finger as a device of its own, which made the whole-circuit benches about three
+times slower, so `layout/fingers.py` joins the fingers of every schematic device into one device
+with their summed width and junction areas, and keeps repeated unit instances apart for their own
+mismatch draws. That joined netlist is the `extracted` netlist of the ota cell, and the sign-off
+holds it to the schematic and to Magic's capacitance. `layout/rules.py` measures two kit rules of
+its own on every drawn cell, LU.b (20 um from any N+ area outside a well to a substrate tie) and the
+spacing beside wide metal.
 
 ## Pins
 

@@ -325,3 +325,16 @@ at ss_cold (table below, step and loop_ac benches, schematic).
 
 The common-mode column comes from the dc sweep of the first entry. A fix that keeps the 0.13 um
 mirror is a common-mode reference that tracks the mirror, which lies in the CMFB and bias blocks.
+
+## Whole-circuit benches three times slower on the extracted ota
+
+Magic writes each finger of a MOS as a device of its own, so the extracted ota held 518 MOS devices
+against 110 in the schematic, and the PSP model is evaluated once per device. The sfdr bench at
+ss_hot did not finish in 30 minutes. `layout/fingers.py` now joins the fingers of each schematic
+device into one device with the summed width and junctions, and the whole-circuit benches simulate
+that netlist (the `extracted` key of the ota cell), which the sign-off still holds to the schematic
+and to Magic's capacitance. Repeated unit instances, such as the matched array, stay apart, so each
+keeps its own mismatch draw. The hold bench at tt (`signoff sim signoff/hokamp.toml hold --corner
+tt`) took 3 min 29 s of CPU on the joined netlist and 7 min 15 s on Magic's own, and the held error
+was 2.025 mV against 2.033 mV. The schematic had taken about 1 min 40 s, and the capacitors and the
+66 resistor segments of R3 and R4 account for the rest.
