@@ -9,7 +9,7 @@ DRAWN := cmfb ota
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules pictures test run mismatch clean
+.PHONY: all netlists layout rules pictures test run mismatch crossings clean
 
 all: netlists
 
@@ -55,19 +55,19 @@ run: netlists $(JOINED)
 	signoff sim signoff/hokamp.toml hold --corner tt
 	grep '^sample' build/signoff/hokamp.sim.hold/spec/hold/tt/run.log
 
-# outside CI: sfdr over 10 mismatch samples and the untrimmed offset of 30, at tt
+# outside CI: sfdr over 10 mismatch samples and the untrimmed offset of 30, at tt on the schematic,
+# since an extracted sfdr run takes about half an hour a sample
 MISMATCH_JOBS ?= 4
-mismatch: netlists $(JOINED)
+mismatch: netlists
 	@mkdir -p build/mismatch
-	signoff sim benches/mismatch.toml sfdr --corner tt --samples 10 -j $(MISMATCH_JOBS) --out build/mismatch/sfdr \
-		2>&1 | tee build/mismatch/sfdr.log
-	signoff sim benches/mismatch.toml offset --corner tt --samples 30 -j $(MISMATCH_JOBS) --out build/mismatch/offset \
-		2>&1 | tee build/mismatch/offset.log
+	signoff sim benches/mismatch.toml offset --corner tt --samples 30 --schematic -j $(MISMATCH_JOBS) \
+		--out build/mismatch/offset 2>&1 | tee build/mismatch/offset.log
+	signoff sim benches/mismatch.toml sfdr --corner tt --samples 10 --schematic -j $(MISMATCH_JOBS) \
+		--out build/mismatch/sfdr 2>&1 | tee build/mismatch/sfdr.log
+
+# outside CI: every block's shortest bench at the corner crossings
+crossings: netlists $(JOINED)
+	python3 -m measure.crossings
 
 clean:
 	rm -rf build
-
-# every block's shortest bench at the corner crossings, outside CI
-.PHONY: crossings
-crossings: netlists $(JOINED)
-	python3 -m measure.crossings

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readers who had only the specification and
 the plan and who tried to break it with worked cases. A second reading of the plan and the
-specification followed with three more cases (R10 to R12). Every case below was accepted. None of
-them eased a requirement.
+specification followed with three more cases (R10 to R12). A review of the landed schematic then
+measured five more (R13 to R17), and their fixes brought two further cases (R18 and R19). Every
+case below was accepted. None of them eased a requirement.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +22,8 @@ them eased a requirement.
        not shrink (about 37 dB expected).
      - fatal to cmrr
      - A balance trim of 0.16u replica fingers beside M15 and M16, set per sample by a search
-       (seven bits since R18). M1, M2, M15 and M16 are eight repeated unit instances each. The untrimmed CMRR is
-       printed beside the trimmed one.
+       (seven bits since R18). M1, M2, M15 and M16 are eight repeated unit instances each. The
+       untrimmed CMRR is printed beside the trimmed one.
      - ``ota_cmrr`` with 30 samples (``cmrr_db``, ``cmrr_untrimmed_db``, ``trim_code``) and the
        trim-search tests in ``tests/test_measure.py``
    * - R2
@@ -93,9 +94,10 @@ them eased a requirement.
        agreement) can be met by the schematic.
      - a row could pass on the wrong netlist
      - ``ota_ac``, ``step`` and ``model`` must use the extracted ``ota`` and ``cmfb`` once they
-       are drawn, and fail when either is missing. Until then they are met on the schematic
-       only.
-     - ``layout`` in ``signoff/pending``
+       are drawn, and fail when either is missing. Both cells are now drawn, and every bench of
+       ``signoff/hokamp.toml`` simulates them extracted in the same run.
+     - ``ota_ac`` and ``step`` at every corner on the extracted cells; ``model`` is not built
+       yet (``model`` in ``signoff/pending``)
    * - R13
      - The output legs clip at the swing peaks and set the SFDR. At ss_hot with 0.2 V per side,
        M10c was 112 mV and M11c 58 mV into triode, and the hold amplifier added an HD3 of

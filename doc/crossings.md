@@ -30,8 +30,9 @@ corner, and neither sf nor fs has a slow or a fast side for them to follow.
 | `latch_block` | latch | `benches/blocks/latch_tb.sp` |
 
 The operating point is found the same way at every corner and crossing. The ac benches start
-from one fixed `.nodeset`, and the hold bench presets the CMFB node through a bench switch for its
-first 2 ns. No value is set for a particular corner.
+from one fixed `.nodeset`, and the hold bench ramps its supply from zero in 50 ns and presets the
+CMFB node through a bench switch until 60 ns. No value is set for a particular corner. The ota and
+the cmfb are simulated extracted, as in the sign-off run, and the other blocks on the schematic.
 
 ## Running
 
