@@ -1,8 +1,9 @@
 * startup: supply ramp from zero with the clock running, against a settled run of the same circuit
 .include whole_circuit.spice
 
-* supply: the first run holds it at vdd, the second ramps it from zero in 1 us, test mode off
-vdd vdd 0 pwl(0 {vdd} 30u {vdd})
+* supply: the settled run ramps it from zero in 50 ns like the other whole-circuit benches, the
+* start-up run in 1 us, test mode off
+vdd vdd 0 pwl(0 0 50n {vdd} 30u {vdd})
 rten ten 0 1k
 
 * the clock source runs from the ramping supply, as an on-chip driver would
@@ -13,8 +14,8 @@ rclk clks clk 50
 * a held input level, so the output common mode and the held value are both defined
 vd vd 0 0.2
 
-* cmfb preset for the first 2 ns of the settled run
-vcontrol control 0 pwl(0 1 2n 1 2.1n 0)
+* cmfb preset until the supply of the settled run is up
+vcontrol control 0 pwl(0 1 60n 1 60.1n 0)
 
 .control
 set num_threads=1
@@ -26,7 +27,8 @@ let vcm = (v(outp) + v(outn))/2
 let vcmi = v(xdut.vcmi)
 let ncas = v(xdut.ncas)
 wrdata reference.dat vcm vcmi ncas
-let supply = v(vdd)[0]
+let last = length(v(vdd)) - 1
+let supply = v(vdd)[last]
 set supplyvalue = "$&supply"
 destroy all
 alter @vcontrol[pwl] = [ 0 0 1 0 ]

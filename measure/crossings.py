@@ -133,6 +133,21 @@ def table(results, corners, benches):
     return "\n".join(lines) + "\n", problems
 
 
+def netlists(out, jobs):
+    """The cells that signoff simulated on the schematic, as its runs named them; the others were extracted."""
+    cells = set()
+    for bench, corner in jobs:
+        saved = out / corner / f"{bench}.log"
+        text = saved.read_text() if saved.exists() else ""
+        for match in re.finditer(r"Schematic of ([^;]+);", text):
+            if " more" in match.group(1):
+                return f"Some cells on the schematic ({match.group(1)})"
+            cells.update(name.strip() for name in match.group(1).split(","))
+    if not cells:
+        return "No cell named on the schematic"
+    return "Schematic of " + ", ".join(sorted(cells)) + ", every other cell extracted"
+
+
 def now():
     return datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -177,7 +192,7 @@ def main(argv=None):
     if not args.collect:
         (out / "finished.txt").write_text(f"{started}, finished {now()}\n")
     stamp = out / "finished.txt"
-    text = f"Schematic netlists, {stamp.read_text().strip() if stamp.exists() else 'no finished run'}.\n\n" + text
+    text = f"{netlists(out, order)}, {stamp.read_text().strip() if stamp.exists() else 'no finished run'}.\n\n" + text
     (out / "table.md").write_text(text)
     print(text)
     for problem in problems:

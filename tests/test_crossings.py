@@ -135,3 +135,28 @@ def test_relative_include_follows_the_deck():
 def test_supply_shared_with_other_params_is_refused():
     with pytest.raises(ValueError, match="own"):
         crossings.corner_free("title\n.param vdd=1.2 period=50n\n")
+
+
+# netlists named in the table's heading
+
+def write_log(out, corner, bench, schematic):
+    (out / corner).mkdir(parents=True, exist_ok=True)
+    (out / corner / f"{bench}.log").write_text(
+        f"row x, met on the schematic: 1 (at least 0) at {corner}\nNot a sign-off. Schematic of {schematic}; runs in here\n")
+
+
+@pytest.mark.parametrize("order", [("bias", "bias, latch"), ("bias, latch", "bias")])
+def test_netlists_join_the_schematic_cells_of_every_run(tmp_path, order):
+    write_log(tmp_path, "sf_low_cold", "ota_ac", order[0])
+    write_log(tmp_path, "sf_low_cold", "hold", order[1])
+    jobs = [("ota_ac", "sf_low_cold"), ("hold", "sf_low_cold")]
+    assert crossings.netlists(tmp_path, jobs) == "Schematic of bias, latch, every other cell extracted"
+
+
+def test_netlists_keep_a_shortened_list_as_printed(tmp_path):
+    write_log(tmp_path, "ff_low_hot", "hold", "bias, clkgen, ota and 2 more")
+    assert "ota and 2 more" in crossings.netlists(tmp_path, [("hold", "ff_low_hot")])
+
+
+def test_netlists_without_logs_claim_nothing(tmp_path):
+    assert crossings.netlists(tmp_path, [("hold", "ff_low_hot")]) == "No cell named on the schematic"

@@ -51,24 +51,26 @@ the cmfb are simulated extracted, as in the sign-off run, and the other blocks o
 The target exits non-zero when a run crashes, prints no figure or prints a figure that is not a
 number. A row missed at a crossing does not stop it and is listed in the table. `--bench` and
 `--corner` narrow a run, and `--collect` rebuilds the table from the runs already in
-`build/crossings`. A whole run took 12 minutes with two runs at a time.
+`build/crossings`.
 
 ## Results
 
-The run below was made on the schematic netlists with estimated wire loads, at commit e52ccf9
-(bootstrap gate discharged into the bottom plate), and ran on 2026-12-25 from 09:25 to 09:37 UTC. The
-table keeps the figures that have a row or a design budget; `build/crossings/table.md` holds all of
-them.
+The run below is `make crossings` on commit 996a47f (the resized output stage, the seven-bit trim
+and the drawn ota and cmfb), from 11:14 to 11:50 UTC on 2026-12-25. The ota and the cmfb were
+simulated extracted, with the fingers of the ota joined into the schematic's devices, and the bias,
+bootstrap, clkgen, latch and sampler on the schematic with estimated wire loads. The table keeps the
+figures that have a row or a design budget, and `build/crossings/table.md` holds all of them. The
+run took 37 minutes with two runs at a time, while the sign-off run shared the machine.
 
 | Bench | Figure | Limit | sf_low_cold | sf_low_hot | fs_low_cold | fs_low_hot | ss_cold_bcs | ff_hot_wcs | ff_low_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| `ota_ac` | gain_db | ≥ 45 | 52.78 | 47.03 | 52.89 | 47.14 | 51.76 | 51.02 | 45.85 |
-| `ota_ac` | ugf_mhz | ≥ 120 | 250.3 | 168.6 | 249.5 | 166.9 | 215.4 | 211.2 | 164.6 |
-| `loop_ac` | pm_deg | ≥ 60 | 65.96 | 72.61 | 65.97 | 72.69 | 70.29 | 68.08 | 74.46 |
-| `loop_ac` | cm_pm_deg | ≥ 45 | 88.53 | 89.13 | 88.62 | 89.21 | 88.73 | 88.47 | 89.28 |
-| `booster` | inv_gain | -1.1 to -0.9 | -0.9691 | -0.9658 | -0.9706 | -0.9676 | -0.9716 | -0.966 | -0.9642 |
-| `booster` | gm_ratio | 0.9 to 1.1 | 1.047 | 1.039 | 1.039 | 1.034 | 1.037 | 1.041 | 1.042 |
-| `hold` | held_error_mv | ≤ 8 | none | 3.954 | 1.791 | 3.732 | 1.952 | 2.385 | 4.564 |
+| `ota_ac` | gain_db | ≥ 45 | 52.32 | 46.9 | 52.59 | 47.36 | 52.06 | 49.25 | 45.95 |
+| `ota_ac` | ugf_mhz | ≥ 120 | 237.5 | 179.6 | 230.1 | 175.3 | 198.2 | 227.3 | 184.4 |
+| `loop_ac` | pm_deg | ≥ 60 | 63.06 | 69.01 | 63.93 | 69.56 | 68.75 | 63.11 | 70.78 |
+| `loop_ac` | cm_pm_deg | ≥ 45 | 90.74 | 91.16 | 91.11 | 91.31 | 91.56 | 91.51 | 91.52 |
+| `booster` | inv_gain | -1.1 to -0.9 | -0.97 | -0.9676 | -0.9721 | -0.9701 | -0.9729 | -0.9669 | -0.9662 |
+| `booster` | gm_ratio | 0.9 to 1.1 | 1.046 | 1.039 | 1.039 | 1.034 | 1.036 | 1.041 | 1.041 |
+| `hold` | held_error_mv | ≤ 8 | 4.815 | 3.169 | 1.575 | 2.848 | 2.469 | 2.608 | 3.736 |
 | `bootstrap_block` | ron_max_ohm | | 154.7 | 164.9 | 136.5 | 147.8 | 167.1 | 101.9 | 144.9 |
 | `bootstrap_block` | turn_on_ns | | 0.2139 | 0.209 | 0.2132 | 0.2088 | 0.2622 | 0.1278 | 0.172 |
 | `bootstrap_block` | turn_off_ns | | 0.2668 | 0.2752 | 0.2291 | 0.2389 | 0.2795 | 0.1799 | 0.2195 |
@@ -79,20 +81,17 @@ them.
 | `latch_block` | decision_ps | | 489.6 | 465.3 | 497.4 | 475.3 | 721.4 | 260.8 | 377.9 |
 | `latch_block` | kickback_mv | | 2.92 | 3.13 | 3.454 | 3.591 | 2.582 | 4.646 | 3.827 |
 
-Every row with a limit is met where it was measured. The DC gain at `ff_low_hot` (45.85 dB) and
-`sf_low_hot` (47.03 dB) has the least margin, since the low supply and the heat both shorten the
-headroom of the output legs. The bootstrap stress bench, which is not part of the target, was run
-once at `ff_hot_wcs` on the same netlists and read 1.35 V worst drain-source, 1.36 V gate-source
-and 1.35 V gate-drain.
+Every row with a limit is met at every crossing, and every run printed its figures. The DC gain at
+`ff_low_hot` (45.95 dB) and `sf_low_hot` (46.9 dB) has the least margin, since the low supply and
+the heat both shorten the headroom of the output legs. The hold error at `sf_low_cold` (4.8 mV) is
+the largest, and the hold-loop margin is least at `sf_low_cold` and `ff_hot_wcs` (63 degrees). The
+bootstrap stress bench is not part of the target. It was run once at `ff_hot_wcs` on the schematic,
+before the output stage was resized, and read 1.35 V worst drain-source, 1.36 V gate-source and
+1.35 V gate-drain.
 
-## Failures
+## Earlier failure
 
-| Crossing | Bench | Failure |
-|---|---|---|
-| `sf_low_cold` | `hold` | the operating point was not found (gmin and source stepping both fail, "timestep too small" at node ibias), so no sample was held and the run printed no figure |
-
-The same failure comes with the previous bootstrap netlist. A copy of the hold deck whose supply
-ramps from 0 to VDD in its first 50 ns held every sample within 3.85 mV at `sf_low_cold`, so a
-supply ramp at the start of every whole-circuit bench would serve all corners and crossings alike.
-The committed benches do not have it yet, and the row stays unmeasured at this crossing until they
-do.
+The first run of the target, on the schematic before the supply ramp, found no operating point for
+the hold bench at `sf_low_cold` (gmin and source stepping both failed with the timestep too small at
+node ibias). Every whole-circuit bench now ramps its supply from zero in 50 ns, which serves every
+corner and crossing alike, and the hold bench at `sf_low_cold` is in the table above.

@@ -338,3 +338,12 @@ keeps its own mismatch draw. The hold bench at tt (`signoff sim signoff/hokamp.t
 tt`) took 3 min 29 s of CPU on the joined netlist and 7 min 15 s on Magic's own, and the held error
 was 2.025 mV against 2.033 mV. The schematic had taken about 1 min 40 s, and the capacitors and the
 66 resistor segments of R3 and R4 account for the rest.
+
+## Start-up bench: operating point of the settled run at ss_cold
+
+With the extracted ota, the settled run of the start-up bench, which held its supply at VDD from
+t = 0, found no operating point at ss_cold ("timestep too small"), and at the other corners it
+converged only through ngspice's transient fallback (`signoff run signoff/hokamp.toml`, commit
+996a47f). The settled run now ramps its supply from zero in 50 ns and presets the CMFB node until
+60 ns, like the other whole-circuit benches, and the start-up run reads the supply from the last
+point of the settled run instead of its first.
