@@ -1,5 +1,5 @@
 * ota_gain: open-loop differential gain of the ota alone, 1 pF per output
-xota vdd 0 inp inn outp outn vcmc nbias ncas vcasn vcasp t0 t1 t2 t3 t4 t5 ota
+xota vdd 0 inp inn outp outn vcmc nbias ncas vcasn vcasp t0 t1 t2 t3 t4 t5 t6 ota
 
 * the bias cell's voltages at this corner, through 10k as from its mirrors
 vdd vdd 0 {vdd}
@@ -15,13 +15,14 @@ vvcmi vcmi 0 {vcmi_v}
 vvcmref vcmref 0 {vcmref_v}
 vvocm vocm 0 {vocm_v}
 
-* trim at its nominal code 32
+* trim at its nominal code 64
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-vt5 t5 0 {vdd}
+vt5 t5 0 0
+vt6 t6 0 {vdd}
 
 * inputs at vcmi; slow bench servos hold the outputs at vocm in place of the cmfb
 vdm dm 0 dc 0 ac 1

@@ -104,21 +104,27 @@ their reasons, are in `signoff/pending`.
 ## Use
 
 The sign-off tool `signoff` must be installed (it is not part of this repository), together with
-ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list in `signoff/pending`.
+ngspice, xschem, Magic, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make run` | netlists the cells and simulates the whole circuit at tt, printing each held sample against its sampled input |
-| `make test` | netlists the cells, runs the measurement tests, then `signoff run signoff/hokamp.toml` on every corner |
+| `make run` | netlists and draws the cells, and simulates the whole circuit at tt, printing each held sample against its sampled input |
+| `make test` | netlists and draws the cells, runs the measurement and layout tests and the project's own rule check, then `signoff run` on `signoff/cmfb.toml`, `signoff/ota.toml` and `signoff/hokamp.toml` |
+| `make layout` | runs the Magic scripts into `build/layout` |
+| `make pictures` | renders `doc/ota_layout.png` and `doc/cmfb_layout.png` from the drawn cells |
+| `make crossings` | outside CI, every block's shortest bench at the corner crossings (`doc/crossings.md`) |
+| `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |
 
-`bash .ci/run` installs what the tests use and runs `make test`. A whole `make test` took 12 minutes on 8 cores.
+`bash .ci/run` installs what the tests use and runs `make test`. @CITIME@
 
 ## Documents
 
 | File | Contents |
 |---|---|
-| `doc/design_review.rst` | the failing cases found by reviewing the plan, and the test of each |
+| `doc/design_review.rst` | the failing cases found by reviewing the plan and the landed circuit, and the test of each |
 | `doc/design_notes.md` | design failures met on the way, with cause and fix |
+| `doc/crossings.md` | the corner crossings run outside CI, with their figures |
+| `doc/ota_layout.png`, `doc/cmfb_layout.png` | the drawn cells |
 | `signoff/pending` | every row, part and fault not met or not built yet, with its reason |
