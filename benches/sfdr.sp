@@ -25,7 +25,8 @@ tran 100p 7.25u 0 200p
 let vdiff = v(outp) - v(outn)
 wrdata sfdr.dat vdiff
 meas tran supply_current avg i(vdd) from=800n to=7.2u
-let power_mw = -1000*supply_current*v(vdd)[0]
+let last = length(v(vdd)) - 1
+let power_mw = -1000*supply_current*v(vdd)[last]
 echo "power_mw = $&power_mw"
 let vcm = (v(outp) + v(outn))/2
 meas tran cm_start find vcm at=847n

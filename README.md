@@ -42,8 +42,8 @@ link by hand. No GDS is committed, and `make layout` writes it to `build/layout`
 
 | Cell | Area | Matching |
 |---|---|---|
-| `ota` | @OTA_AREA@ um² | M1, M2, M15 and M16 are one common-centroid array of 5u/0.5u units (two rows of `ABCDDCBAABCDDCBA`) with a dummy at each end, and M13 and M14 are the outer units of those rows. M3/M4 are interdigitated in ABBA groups with dummies, R1/R2 sit between them, and R3/R4 are 32 interleaved 30 um segments each with dummies. The trim's code and complement halves mirror each other about the centre |
-| `cmfb` | @CMFB_AREA@ um² | CR1, CC1, CC2 and CR2 are placed mirror-symmetric about the centre, so each pair sees the same surroundings |
+| `ota` | 16125 um² | M1, M2, M15 and M16 are one common-centroid array of 5u/0.5u units (two rows of `ABCDDCBAABCDDCBA`) with a dummy at each end, and M13 and M14 are the outer units of those rows. M3/M4 are interdigitated in ABBA groups with dummies, R1/R2 sit between them, and R3/R4 are 32 interleaved 30 um segments each with dummies. The trim's code and complement halves mirror each other about the centre |
+| `cmfb` | 1204 um² | CR1, CC1, CC2 and CR2 are placed mirror-symmetric about the centre, so each pair sees the same surroundings |
 
 ![ota layout](doc/ota_layout.png)
 

@@ -347,3 +347,10 @@ converged only through ngspice's transient fallback (`signoff run signoff/hokamp
 996a47f). The settled run now ramps its supply from zero in 50 ns and presets the CMFB node until
 60 ns, like the other whole-circuit benches, and the start-up run reads the supply from the last
 point of the settled run instead of its first.
+
+## Power read as zero after the supply ramp
+
+Once the whole-circuit benches ramped their supply from zero, the sfdr bench multiplied the supply
+current by the supply voltage at t = 0, and printed 0 mW at every corner (`signoff sim
+signoff/hokamp.toml sfdr`, commit 1e3cc91), which the power row took as met. The bench now takes
+the supply at the last point of the record.
