@@ -105,14 +105,15 @@ case below was accepted. None of them eased a requirement.
      - fatal to sfdr margin
      - The output legs run at about 40% of their former current density (2u/0.3u NMOS and 2u/0.13u
        PMOS fingers), and the cascode gates are set from the swing peaks (RP and RN of the bias
-       cell). SFDR at ss_hot is 81.8 dB on the schematic.
+       cell). SFDR at ss_hot is 81.8 dB on the schematic and 81.6 dB with the ota and cmfb
+       extracted.
      - ``sfdr`` at every corner
    * - R14
      - Slew has no room for wiring. 20 fF on A and B or on the outputs takes ss_hot under
        200 V/us, because M10 and M11 go into triode under fixed cascode gates.
      - fatal to slew_rise and slew_fall once extracted
      - The same resizing as R13, with vcasn about 40 mV high. 250 V/us at ss_hot on the schematic,
-       and 246.7 V/us with 20 fF more on A and on B.
+       246.7 V/us with 20 fF more on A and on B, and 245.7 V/us with the ota and cmfb extracted.
      - ``step`` at every corner, on the extracted ota and cmfb
    * - R15
      - The booster sink M17 sits at the edge of triode (-9 mV at ss_hot, +17 mV at ff_cold).

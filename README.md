@@ -73,33 +73,51 @@ spacing beside wide metal.
 
 ## Results
 
-Every figure below comes from one `make test` run (`signoff run signoff/hokamp.toml`) of this
-revision, on the schematic netlists with estimated wire loads. No layout is drawn yet, so nothing is
-extracted. CMRR is the worst of 30 fixed-seed mismatch samples at tt after the trim search. The
-untrimmed figure of the same samples runs from 21.5 to 68.7 dB (trim codes 17 to 54). Power counts
-the whole supply current with the test mode on, the 10 uA bench current and its mirror included.
+Every figure below comes from one `bash .ci/run` (that is, `make test`) of commit 931daec in a fresh
+clone with an empty HOME, on 2026-12-25. The ota and the cmfb are simulated as drawn and extracted
+(capacitance only, the ota's fingers joined into the schematic's devices), and the bias, bootstrap,
+sampler, clkgen and latch on their schematics with estimated wire loads. CMRR is the worst of 30
+fixed-seed mismatch samples at tt after the trim search, and its untrimmed figure over the same
+samples runs from 21.7 to 52.1 dB (trim codes 30 to 108). Power counts the whole supply current with
+the test mode on, the 10 uA bench current and its mirror included. The slew rows read the
+differential output `outp - outn`, as is usual for a fully-differential amplifier, and the step
+bench also prints each output's own rates (`slew_outp_rise_vus` and the others).
 
-| Row | Specification | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
-|---|---|---|---|---|---|---|---|
-| Differential DC gain | ≥ 45 dB | 51.5 | 48.05 | 53.54 | 53.66 | `ota_ac` | schematic |
-| Unity-gain frequency, 1 pF per output | ≥ 120 MHz | 218.6 | 168.8 | 249.2 | 270.2 | `ota_ac` | schematic |
-| Hold-loop phase margin | ≥ 60 deg | 68.75 | 71.06 | 64.08 | 67.14 | `loop_ac` | schematic |
-| CMFB-loop phase margin | ≥ 45 deg | 88.48 | 89.1 | 88.62 | 88.29 | `loop_ac` | schematic |
-| Booster inversion gain | -1.1 to -0.9 | -0.9699 | -0.9687 | -0.9716 | -0.9691 | `booster` | schematic |
-| Replica gm over input-pair gm | 0.9 to 1.1 | 1.039 | 1.032 | 1.037 | 1.05 | `booster` | schematic |
-| Slew rate, rising | ≥ 200 V/us | 256 | 201.5 | 305.6 | 308 | `step` | schematic |
-| Slew rate, falling | ≥ 200 V/us | 255.9 | 201.4 | 305.1 | 308.2 | `step` | schematic |
-| Step error 20 ns after the hold edge | ≤ 0.1 % | 0.01237 | 0.004624 | 0.02434 | 0.02296 | `step` | schematic |
-| SFDR, 0.8 Vppd at 1.09375 MHz, 128 samples | ≥ 60 dB | 73.58 | 60.4 | 68.92 | 84.28 | `sfdr` | schematic |
-| Held error, eight samples | ≤ 8 mV | 2.11 | 3.268 | 1.567 | 1.861 | `hold` | schematic |
-| Start-up after a 1 us supply ramp | ≤ 5 us | 1.397 | 1.397 | 1.347 | 1.397 | `startup` | schematic |
-| DC CMRR, worst of 30 trimmed mismatch samples | ≥ 50 dB | 54.03 | | | | `ota_cmrr` | schematic |
-| Supply power at 1.2 V | ≤ 1.2 mW | 0.9924 | | | | `sfdr` | schematic |
+| Row | Specification | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Differential DC gain | ≥ 45 dB | 50.55 | 48.20 | 53.49 | 52.46 | `ota_ac` |
+| Unity-gain frequency, 1 pF per output | ≥ 120 MHz | 216.2 | 170.5 | 223.5 | 267.5 | `ota_ac` |
+| Hold-loop phase margin | ≥ 60 deg | 65.67 | 67.97 | 62.07 | 63.63 | `loop_ac` |
+| CMFB-loop phase margin | ≥ 45 deg | 90.87 | 91.19 | 91.26 | 90.91 | `loop_ac` |
+| Booster inversion gain | -1.1 to -0.9 | -0.971 | -0.971 | -0.973 | -0.970 | `booster` |
+| Replica gm over input-pair gm | 0.9 to 1.1 | 1.038 | 1.032 | 1.036 | 1.049 | `booster` |
+| Slew rate, rising | ≥ 200 V/us | 296.0 | 247.2 | 365.6 | 349.4 | `step` |
+| Slew rate, falling | ≥ 200 V/us | 294.4 | 245.7 | 364.8 | 347.3 | `step` |
+| Step error 20 ns after the hold edge | ≤ 0.1 % | 0.043 | 0.078 | 0.082 | 0.021 | `step` |
+| SFDR, 0.8 Vppd at 1.09375 MHz, 128 samples | ≥ 60 dB | 91.4 | 81.6 | 65.6 | 94.0 | `sfdr` |
+| Held error, eight samples | ≤ 8 mV | 2.03 | 2.42 | 2.29 | 1.82 | `hold` |
+| Start-up after a 1 us supply ramp | ≤ 5 us | 1.397 | 1.397 | 1.397 | 1.397 | `startup` |
+| DC CMRR, worst of 30 trimmed mismatch samples | ≥ 50 dB | 60.43 | | | | `ota_cmrr` |
+| DC CMRR, stretch | ≥ 60 dB | 60.43 | | | | `ota_cmrr` |
+| Supply power at 1.2 V | ≤ 1.2 mW | 0.938 | | | | `sfdr` |
+| Bootstrap drain-source voltage, worst device (the project's own row) | ≤ 1.5 V | 1.256 | 1.145 | 1.161 | 1.370 | `stress` |
 
-Every binding row that has a bench is met at every corner on the schematic, but the slew rate
-(201.5 V/us) and SFDR (60.4 dB) at ss_hot pass with little margin. The test mode, the model, the
-sequencer and its flow are not built yet, so their rows are not measured. Rows still open, with
-their reasons, are in `signoff/pending`.
+Each drawn cell also passes its own configuration, with zero DRC errors in the kit's KLayout deck,
+an LVS match and C-only extraction.
+
+| Configuration | Row | tt | ss_hot | ff_cold | Area | Wiring |
+|---|---|---|---|---|---|---|
+| `signoff/ota.toml` | open-loop DC gain of the ota alone, ≥ 45 dB | 50.55 | 48.20 | 52.46 | 16125 um² | 1083 fF |
+| `signoff/cmfb.toml` | settled common-mode error, ≤ 10 mV | 4.19 | 2.76 | 7.27 | 1204 um² | 58 fF |
+
+Every binding row that has a bench is met at every corner with the core extracted, and so is the
+stretch CMRR row, by 0.43 dB. The extracted step error at ss_hot and ss_cold (0.078% and 0.082%)
+and the SFDR at ss_cold (65.6 dB, where the largest spur is neither the second nor the third
+harmonic) are inside their rows but outside the design targets of 0.05% and 66 dB. The planted
+faults are caught: the M14 fault moves the booster inversion gain to -1.30 to -1.32, and the layout fault of
+the ota configuration fails LVS. The test mode, the model, the sequencer and its flow are not built
+yet, so their rows are not measured. Rows still open, with their reasons, are in `signoff/pending`,
+and the mismatch runs outside CI are in `doc/mismatch.md`.
 
 ## Use
 
@@ -117,7 +135,7 @@ on the pending list in `signoff/pending`.
 | `make crossings` | outside CI, every block's shortest bench at the corner crossings (`doc/crossings.md`) |
 | `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |
 
-`bash .ci/run` installs what the tests use and runs `make test`. @CITIME@
+`bash .ci/run` installs what the tests use and runs `make test`. That run took 29 minutes on 8 cores.
 
 ## Documents
 
@@ -126,5 +144,6 @@ on the pending list in `signoff/pending`.
 | `doc/design_review.rst` | the failing cases found by reviewing the plan and the landed circuit, and the test of each |
 | `doc/design_notes.md` | design failures met on the way, with cause and fix |
 | `doc/crossings.md` | the corner crossings run outside CI, with their figures |
+| `doc/mismatch.md` | the mismatch runs outside CI: untrimmed offset and SFDR |
 | `doc/ota_layout.png`, `doc/cmfb_layout.png` | the drawn cells |
 | `signoff/pending` | every row, part and fault not met or not built yet, with its reason |
