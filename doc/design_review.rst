@@ -124,7 +124,8 @@ case below was accepted. None of them eased a requirement.
      - The bootstrap cascode M8 reaches 1.55 V (S1) and 1.75 V (S2) drain-source at ff_cold, over
        the 1.5 V of the sg13_lv model, because the stack node falls before the gate.
      - device rating exceeded
-     - M9 discharges the stack node into the bottom plate, with a 2u M3. 1.36 V worst at ff_cold.
+     - M9 discharges the stack node into the bottom plate, with a 2u M3. 1.37 V worst at ff_cold
+       with the ota and cmfb extracted.
      - ``stress`` (row ``boot_vds`` of the project's own, at every corner)
    * - R17
      - The slew rows read outp - outn, which the documents did not say.
@@ -143,6 +144,6 @@ case below was accepted. None of them eased a requirement.
      - The whole-circuit operating point fails at the sf, 1.08 V, -20 C crossing, so the hold
        bench printed nothing there.
      - a check could not run at a crossing
-     - Every whole-circuit bench but ``startup`` ramps its supply from zero in 50 ns, which finds
-       the operating point at every corner and crossing by one method.
+     - Every whole-circuit bench ramps its supply from zero in 50 ns (``startup`` in its settled
+       run), which finds the operating point at every corner and crossing by one method.
      - ``make crossings`` (``hold`` at every crossing)
