@@ -20,5 +20,15 @@ commit 04d8c1b, on 2026-12-25. The trim nulls the common-mode gain and does not 
 
 ## SFDR
 
-The SFDR part of `make mismatch` (10 samples at tt, on the schematic) has not finished on this
-revision, so no figure is recorded here. It stands in `signoff/pending` until it is run.
+The sfdr bench runs with 10 mismatch samples at tt, where a mismatch between the two halves can
+bring up even harmonics that the nominal circuit cancels. Every sample keeps the trim at code 64.
+
+| Run | SFDR | HD2 | HD3 |
+|---|---|---|---|
+| nominal | 90.5 dB | 114.3 dBc | 90.5 dBc |
+| worst of 10 samples | 87.7 dB (sample 7) | 94.4 dBc (sample 10) | 87.7 dBc (sample 7) |
+| best of 10 samples | 92.2 dB (sample 9) | 112.5 dBc (sample 5) | 92.2 dBc (sample 9) |
+
+HD2 rises by up to 20 dB with mismatch but stays below HD3 in every sample, so the SFDR is still
+set by the third harmonic. The run was `signoff sim benches/mismatch.toml sfdr --corner tt --samples
+10 --schematic` on commit 931daec, on 2026-12-25.
