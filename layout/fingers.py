@@ -111,6 +111,7 @@ def join(extracted, schematic):
     lines = logical_lines(extracted)
     fingers = defaultdict(list)
     first_line = {}
+    taken = set()
     for index, (number, line) in enumerate(lines):
         where = f"{extracted}:{number}"
         device = mos(line, where)
@@ -123,6 +124,7 @@ def join(extracted, schematic):
             raise NetlistError(f"{where}: {device[0]} already has {count} fingers")
         fingers[key].append(device)
         first_line.setdefault(key, index)
+        taken.add(index)
 
     # each schematic device takes its share of fingers in the order of the extraction
     replacement = {}
@@ -140,9 +142,8 @@ def join(extracted, schematic):
         replacement[first_line[key]] = devices
 
     output = []
-    for index, (number, line) in enumerate(lines):
-        device = mos(line, f"{extracted}:{number}")
-        if device and kind(*device[1:], f"{extracted}:{number}")[0] in wanted:
+    for index, (_, line) in enumerate(lines):
+        if index in taken:
             output.extend(replacement.pop(index, []))
         else:
             output.append(line)
