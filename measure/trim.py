@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 from measure.common import MeasureError, Parser, number, report
 
 CODES = range(128)
@@ -55,14 +57,12 @@ def estimate_null(sweep):
     if sweep[CODES[0]][0] == sweep[CODES[-1]][0]:
         raise MeasureError(f"acd is the same at codes {CODES[0]} and {CODES[-1]}, so the trim has no effect")
 
-    codes = sorted(sweep)
-    mean_code = sum(codes) / len(codes)
-    mean_gain = sum(sweep[code][0] for code in codes) / len(codes)
-    spread = sum((code - mean_code) ** 2 for code in codes)
-    slope = sum((code - mean_code) * (sweep[code][0] - mean_gain) for code in codes) / spread
+    codes = numpy.array(sorted(sweep), dtype=float)
+    gains = numpy.array([sweep[code][0] for code in sorted(sweep)])
+    slope, intercept = numpy.polyfit(codes, gains, 1)
     if slope == 0:
         raise MeasureError("the fitted acd does not change with the code")
-    null = mean_code - (mean_gain / slope).real
+    null = -(intercept / slope).real
     return min(max(null, CODES[0]), CODES[-1])
 
 
