@@ -9,7 +9,7 @@ DRAWN := cmfb ota
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules pictures test run mismatch crossings clean
+.PHONY: all netlists layout rules pictures area test run mismatch crossings clean
 
 all: netlists
 
@@ -43,6 +43,12 @@ $(JOINED): build/layout/ota.gds build/netlist/ota.spice layout/fingers.py
 
 pictures: layout
 	for cell in $(DRAWN); do klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
+
+# the drawn cells' outlines, and the others estimated from their devices
+area: netlists layout
+	python3 -m measure.area top/hokamp.spice $(foreach cell,$(CELLS),--netlist $(cell)=build/netlist/$(cell).spice) \
+		$(foreach cell,$(DRAWN),--drawn $(cell)=build/layout/$(cell).gds) \
+		--lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --table build/area/table.md
 
 test: netlists layout $(JOINED)
 	python3 -m pytest -q tests

@@ -1,0 +1,9 @@
+VERSION 5.8 ;
+MACRO sg13g2_inv_1
+  CLASS CORE ;
+  SIZE 0.96 BY 3.78 ;
+END sg13g2_inv_1
+MACRO sg13g2_nor2_1
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+END sg13g2_nor2_1
