@@ -41,8 +41,10 @@ $(JOINED): build/layout/ota.gds build/netlist/ota.spice layout/fingers.py
 	signoff extract signoff/ota.toml ota
 	python3 layout/fingers.py build/extracted/ota.spice build/netlist/ota.spice -o $@
 
+# the layout pictures, and the datasheet's plots from the last full sign-off run
 pictures: layout
 	for cell in $(DRAWN); do klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
+	python3 doc/plots.py build/signoff/hokamp
 
 # the drawn cells' outlines, and the others estimated from their devices
 area: netlists layout
