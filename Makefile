@@ -7,9 +7,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := cmfb ota
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+SEQUENCER_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules pictures test run mismatch crossings clean
+.PHONY: all netlists layout rules pictures test run mismatch crossings flow clean
 
 all: netlists
 
@@ -41,8 +42,9 @@ $(JOINED): build/layout/ota.gds build/netlist/ota.spice layout/fingers.py
 	signoff extract signoff/ota.toml ota
 	python3 layout/fingers.py build/extracted/ota.spice build/netlist/ota.spice -o $@
 
-pictures: layout
+pictures: layout $(SEQUENCER_GDS)
 	for cell in $(DRAWN); do klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
+	klayout -zz -r doc/layout_png.py -rd gds=$(SEQUENCER_GDS) -rd png=doc/sequencer_layout.png -rd width=600 -rd height=600
 
 test: netlists layout $(JOINED)
 	python3 -m pytest -q tests
@@ -68,6 +70,13 @@ mismatch: netlists
 # outside CI: every block's shortest bench at the corner crossings
 crossings: netlists $(JOINED)
 	python3 -m measure.crossings
+
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	python3 flow/seq_flow.py
+
+$(SEQUENCER_GDS):
+	python3 flow/seq_flow.py
 
 clean:
 	rm -rf build

@@ -115,14 +115,76 @@ stretch CMRR row, by 0.43 dB. The extracted step error at ss_hot and ss_cold (0.
 and the SFDR at ss_cold (65.6 dB, where the largest spur is neither the second nor the third
 harmonic) are inside their rows but outside the design targets of 0.05% and 66 dB. The planted
 faults are caught: the M14 fault moves the booster inversion gain to -1.30 to -1.32, and the layout fault of
-the ota configuration fails LVS. The test mode, the model, the sequencer and its flow are not built
-yet, so their rows are not measured. Rows still open, with their reasons, are in `signoff/pending`,
+the ota configuration fails LVS. The test mode, the model and the sequencer's benches are not built
+yet, so their rows are not measured, and the rows of the sequencer's flow are given below. Rows still open, with their reasons, are in `signoff/pending`,
 and the mismatch runs outside CI are in `doc/mismatch.md`.
+
+## Sequencer flow
+
+The test sequencer (`rtl/sequencer.sv`) is synthesized, placed and routed by the stock
+OpenROAD-flow-scripts flow for ihp-sg13g2, used where it is installed (`$FLOW_HOME`). The design's
+settings are in `flow/config.mk` and its constraints in `flow/sequencer.sdc`. Yosys reads the
+SystemVerilog through its slang front end. The flow repairs the slow and fast corners together with
+a hold margin of 0.1 ns, builds the clock tree in clusters of at most 8 sinks (the fanout limit of
+the kit's Liberty), routes on a 0.48 um by 0.42 um track grid and fills the rows with filler cells
+only. The stock flow inserts fill after detailed routing, and the kit's decaps draw Metal1 inside the
+row that the router never saw.
+
+`make flow` runs `flow/seq_flow.py`. It clears `build/flow`, runs the flow on two cores to the
+filled layout and times the result again, one OpenROAD session for each corner, from the kit's
+Liberty, wiring extracted by the flow's OpenRCX rules and the same SDC. Both corners take a derate
+of 0.95 early and 1.05 late on cells and nets. The violation count adds the detailed router's DRC
+markers (held to the count in its log), the nets that break the antenna rule and the nets left
+unrouted. The script prints each figure as `name = value` and exits non-zero, printing no figure,
+when a step fails or a report is missing or cannot be read. It is the `seq_flow` bench of
+`signoff/hokamp.toml`.
+
+| Check | Liberty | Wiring |
+|---|---|---|
+| setup and recovery | slow, 1.08 V, 125 C | extracted RC scaled by 1.1 |
+| hold and removal | fast, 1.32 V, -40 C | extracted RC scaled by 0.9 |
+
+The clock is 20 MHz on `clk`. Port delays count from the clock edge at the `clk` pin.
+
+| Port | Edge | Max | Min | Reason |
+|---|---|---|---|---|
+| `start`, `rst_n` | rising | 10 ns | 0 ns | driven by the tester |
+| `cmp` | falling | 10 ns | 0 ns | the latch decides at the falling edge that ends the hold |
+| `in_negative`, `sout`, `frame`, `done` | rising | 10 ns | 0 ns | read by the bench and the tester at the next rising edge |
+| `th_negative`, `th_upper` | falling (max), rising (min) | 10 ns | 0 ns | steady while the latch decides |
+| `ten` | falling (max), rising (min) | 2 ns | 0 ns | gates the latch clock while `clk` is low |
+
+The figures below come from one `signoff sim signoff/hokamp.toml seq_flow --corner tt` run on
+2026-12-25, with `rtl/sequencer.sv` of commit 97d2e71. The flow and both timing sessions took 54 s
+on two cores, and a second run gave the same DEF bit for bit.
+
+| Row | Specification | Figure | Worst path |
+|---|---|---|---|
+| Routing, DRC, antenna and unrouted-net violations | 0 | 0 | |
+| Worst setup slack, slow corner | ≥ 0 ns | 14.113 ns | `th_negative` register to its port, against the falling edge |
+| Worst hold slack, fast corner | ≥ 0 ns | 0.126 ns | `state` register to `state` register |
+
+The routed sequencer has 75 cells with 1457 um² of cell area in a 100.3 um square die, most of
+which is the margin taken by the core power ring.
+
+| Cells | Count | Area |
+|---|---|---|
+| flip-flops (`sg13g2_dfrbpq_1`) | 19 | 930.8 um² |
+| logic gates | 35 | 348.4 um² |
+| clock tree | 6 | 50.8 um² |
+| port buffers and hold delays | 15 | 127.0 um² |
+
+The flow's own KLayout deck (`sg13g2_minimal`, its `drc` target), run once outside the script,
+reports only the 15 density rules of Activ, GatPoly and Metal1 to TopMetal2, which hold
+over a whole chip and not over a block this small.
+
+![routed sequencer](doc/sequencer_layout.png)
 
 ## Use
 
 The sign-off tool `signoff` must be installed (it is not part of this repository), together with
-ngspice, xschem, Magic, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
+ngspice, xschem, Magic, KLayout and its Python module, Yosys, OpenROAD, OpenROAD-flow-scripts under
+`$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list in `signoff/pending`.
 
@@ -131,7 +193,8 @@ on the pending list in `signoff/pending`.
 | `make run` | netlists and draws the cells, and simulates the whole circuit at tt, printing each held sample against its sampled input |
 | `make test` | netlists and draws the cells, runs the measurement and layout tests and the project's own rule check, then `signoff run` on `signoff/cmfb.toml`, `signoff/ota.toml` and `signoff/hokamp.toml` |
 | `make layout` | runs the Magic scripts into `build/layout` |
-| `make pictures` | renders `doc/ota_layout.png` and `doc/cmfb_layout.png` from the drawn cells |
+| `make pictures` | renders `doc/ota_layout.png` and `doc/cmfb_layout.png` from the drawn cells, and `doc/sequencer_layout.png` from the routed sequencer |
+| `make flow` | the sequencer through the OpenROAD flow into `build/flow`, with its violations and slack at the slow and fast corners |
 | `make crossings` | outside CI, every block's shortest bench at the corner crossings (`doc/crossings.md`) |
 | `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |
 
@@ -146,4 +209,5 @@ on the pending list in `signoff/pending`.
 | `doc/crossings.md` | the corner crossings run outside CI, with their figures |
 | `doc/mismatch.md` | the mismatch runs outside CI: untrimmed offset and SFDR |
 | `doc/ota_layout.png`, `doc/cmfb_layout.png` | the drawn cells |
+| `doc/sequencer_layout.png` | the routed sequencer |
 | `signoff/pending` | every row, part and fault not met or not built yet, with its reason |
