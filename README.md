@@ -155,8 +155,8 @@ The clock is 20 MHz on `clk`. Port delays count from the clock edge at the `clk`
 | `ten` | falling (max), rising (min) | 2 ns | 0 ns | gates the latch clock while `clk` is low |
 
 The figures below come from one `signoff sim signoff/hokamp.toml seq_flow --corner tt` run on
-2026-12-25, with `rtl/sequencer.sv` of commit 97d2e71. The flow and both timing sessions took 54 s
-on two cores, and a second run gave the same DEF bit for bit.
+2026-12-25 of commit 056316e. The flow and both timing sessions took 53 s on two cores. Every rerun,
+one of them in a fresh clone, gave the same figures, and two runs in place wrote the same DEF.
 
 | Row | Specification | Figure | Worst path |
 |---|---|---|---|
