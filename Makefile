@@ -7,9 +7,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := cmfb ota
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+SEQUENCER_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules pictures area test run mismatch crossings clean
+.PHONY: all netlists layout rules pictures area test run mismatch crossings flow clean
 
 all: netlists
 
@@ -42,8 +43,9 @@ $(JOINED): build/layout/ota.gds build/netlist/ota.spice layout/fingers.py
 	python3 layout/fingers.py build/extracted/ota.spice build/netlist/ota.spice -o $@
 
 # the layout pictures, and the datasheet's plots from the last full sign-off run
-pictures: layout
+pictures: layout $(SEQUENCER_GDS)
 	for cell in $(DRAWN); do klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
+	klayout -zz -r doc/layout_png.py -rd gds=$(SEQUENCER_GDS) -rd png=doc/sequencer_layout.png -rd width=600 -rd height=600
 	python3 doc/plots.py build/signoff/hokamp
 
 # the drawn cells' outlines, and the others estimated from their devices
@@ -76,6 +78,13 @@ mismatch: netlists
 # outside CI: every block's shortest bench at the corner crossings
 crossings: netlists $(JOINED)
 	python3 -m measure.crossings
+
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	python3 flow/seq_flow.py
+
+$(SEQUENCER_GDS):
+	python3 flow/seq_flow.py
 
 clean:
 	rm -rf build
