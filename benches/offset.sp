@@ -5,6 +5,10 @@
 vdd vdd 0 pwl(0 0 50n {vdd})
 rten ten 0 1k
 
+* thresholds at vocm
+ethp thp 0 vol='v(vocm)'
+ethn thn 0 vol='v(vocm)'
+
 * 20 MHz clock through 50 ohm, 100 ps edges
 vclk clks 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 rclk clks clk 50

@@ -6,6 +6,10 @@
 vdd vdd 0 pwl(0 0 50n {vdd} 30u {vdd})
 rten ten 0 1k
 
+* thresholds at vocm
+ethp thp 0 vol='v(vocm)'
+ethn thn 0 vol='v(vocm)'
+
 * the clock source runs from the ramping supply, as an on-chip driver would
 eclk clks 0 vol='v(vdd)*v(phase)'
 vphase phase 0 pulse(0 1 25n 100p 100p 24.9n 50n)

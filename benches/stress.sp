@@ -5,6 +5,10 @@
 vdd vdd 0 pwl(0 0 50n {vdd})
 rten ten 0 1k
 
+* thresholds at vocm
+ethp thp 0 vol='v(vocm)'
+ethn thn 0 vol='v(vocm)'
+
 * sixteen ordinary periods let the cmfb settle, then holds of 320 ns from 825 ns and from 1170 ns
 vclk clks 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0 125n 0
 + 125.1n {vdd} 150n {vdd} 150.1n 0 175n 0 175.1n {vdd} 200n {vdd} 200.1n 0 225n 0

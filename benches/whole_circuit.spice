@@ -16,8 +16,6 @@ rt4 t4 0 1k
 rt5 t5 0 1k
 et6 t6s 0 vol='v(vdd)'
 rt6 t6s t6 1k
-ethp thp 0 vol='v(vocm)'
-ethn thn 0 vol='v(vocm)'
 
 * differential input vd about the vocm pin, 50 ohm per side
 ep inps 0 vol='v(vocm) + v(vd)/2'
