@@ -9,7 +9,7 @@ DRAWN := cmfb ota
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules pictures test run mismatch crossings clean
+.PHONY: all netlists layout rules pictures test run mismatch crossings seq_bench seq_reset clean
 
 all: netlists
 
@@ -41,10 +41,35 @@ $(JOINED): build/layout/ota.gds build/netlist/ota.spice layout/fingers.py
 	signoff extract signoff/ota.toml ota
 	python3 layout/fingers.py build/extracted/ota.spice build/netlist/ota.spice -o $@
 
+# the sequencer for d_cosim. vlnggen names its library after a .v source, and with SystemVerilog
+# sources alone it writes .so
+COSIM := build/cosim/sequencer.so
+$(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module sequencer_cosim -Wall \
+		../../benches/sequencer_cosim.sv ../../rtl/sequencer.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# logic benches in Icarus, compiled from the sources on every run
+LOGIC_OUT ?= build/logic
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+seq_bench:
+	@mkdir -p $(LOGIC_OUT)
+	$(IVERILOG) -o $(LOGIC_OUT)/seq_bench.vvp benches/logic/seq_bench.sv model/hokamp_model.sv rtl/sequencer.sv
+	vvp -N $(LOGIC_OUT)/seq_bench.vvp
+
+seq_reset:
+	@mkdir -p $(LOGIC_OUT)
+	$(IVERILOG) -o $(LOGIC_OUT)/seq_reset.vvp benches/logic/seq_reset.sv rtl/sequencer.sv
+	vvp -N $(LOGIC_OUT)/seq_reset.vvp
+
 pictures: layout
 	for cell in $(DRAWN); do klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
 
-test: netlists layout $(JOINED)
+test: netlists layout $(JOINED) $(COSIM)
 	python3 -m pytest -q tests
 	$(MAKE) rules
 	signoff run signoff/cmfb.toml
