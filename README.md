@@ -31,6 +31,7 @@ OTAs" (Sabour, Ramezan Pour and Yavari, section III). Every device is sg13_lv, f
 | `clkgen` | xschem, `cells/clkgen.sch`, typed out by `cells/clkgen_sch.py` | non-overlapping phases and the latch clock from kit standard cells |
 | `latch` | xschem, `cells/latch.sch`, typed out by `cells/latch_sch.py` | StrongARM comparator with two input pairs and an SR output latch |
 | `hokamp` | SPICE, `top/hokamp.spice` | the level above, wiring the leaves |
+| `sequencer` | SystemVerilog, `rtl/sequencer.sv` | test sequence and pass word, outside the macro, co-simulated through d_cosim |
 
 ## Layout
 
@@ -70,6 +71,70 @@ spacing beside wide metal.
 | `ten` | digital in | test enable, clocks the latch at the end of each hold |
 | `thp`, `thn` | analog in | latch threshold pair |
 | `cmp` | digital out | latch decision, high when `outp - outn` exceeds `thp - thn` |
+
+## Test mode
+
+The test sequencer, `rtl/sequencer.sv`, runs on the macro's 20 MHz clock. It steps the hold through
+a positive and a negative full-scale input and has the latch compare each held step with a window
+threshold 40 mV inside and 40 mV outside its full-scale level. A step passes only when the latch goes
+high against the inner threshold and stays low against the outer one.
+
+| Pin | Direction | Description |
+|---|---|---|
+| `clk` | in | the macro's clock |
+| `rst_n` | in | asynchronous reset, active low |
+| `start` | in | starts a sequence when it is high at a rising edge in `IDLE`, and must fall before another sequence can start |
+| `cmp` | in | the latch output, produced at the falling edge that ends a hold and kept through the next hold |
+| `ten` | out | test enable to the macro, which clocks the latch |
+| `in_negative` | out | input select, +0.4 V differential when low and -0.4 V when high |
+| `th_negative`, `th_upper` | out | threshold select, `thp - thn` = ±0.36 V or ±0.44 V (negative when `th_negative` is high, 0.44 V when `th_upper` is high) |
+| `sout` | out | pass word, msb first, one bit a clock while `frame` is high |
+| `frame` | out | high for the two bits of the word |
+| `done` | out | high from the edge after the word until `start` falls |
+
+An input selected at one rising edge is sampled in the low phase after it and held from the next
+edge, the latch compares it at the falling edge that ends that hold, and the sequencer reads `cmp`
+at the rising edge after. The threshold select therefore runs one edge behind the input select.
+Edges are counted from the one at which `start` is first seen high.
+
+| Edge | State | `cmp` read at this edge | Set at this edge |
+|---|---|---|---|
+| 0 | `IDLE` | | `ten` high, +FS input, threshold +0.36 V |
+| 1 | `FILL` | | |
+| 2 | `POS_LOWER` | +FS against +0.36 V, must be high | -FS input, threshold +0.44 V |
+| 3 | `POS_UPPER` | +FS against +0.44 V, must be low | threshold -0.36 V |
+| 4 | `NEG_LOWER` | -FS against -0.36 V, must be low | threshold -0.44 V |
+| 5 | `NEG_UPPER` | -FS against -0.44 V, must be high | `ten` low, +FS input, `frame` high, msb on `sout` |
+| 6 | `SHIFT_LOW` | | lsb on `sout` |
+| 7 | `FINISHED` | | `frame` low, `done` high |
+
+The msb of the pass word is the negative step and the lsb the positive one, so a macro that holds
+both steps inside their windows gives 3.
+
+The `testmode` bench runs the sequencer in ngspice through d_cosim, built by Verilator with
+ngspice's vlnggen script into `build/cosim/sequencer.so`. A wrapper, `benches/sequencer_cosim.sv`,
+packs the inputs into one vector and the outputs into another, because vlnggen reorders ports. The
+d_cosim outputs are delayed by 12.5 ns, so the input select moves in the middle of a hold as in the
+step bench. The thresholds are placed about the output common mode taken in the last 5 ns of each
+hold, because the latch trip point moves by about 1.9 mV per mV of difference between the two
+common modes. The `seq_bench` testbench runs the sequencer around the real-number model in Icarus
+with the nine models below, and `seq_reset` counts the sequencer's outputs that are unknown after
+reset is asserted with every input unknown and after it is released with the clock running.
+
+| Model | Held step | Pass word |
+|---|---|---|
+| nominal | ±397.2 mV | 3 |
+| gain 2 (`SCALE` = 2.0) | ±794.1 mV | 0 |
+| offset 60 mV (`OFFSET_V` = 0.06) | +457.2 mV, -337.2 mV | 0 |
+| offset -60 mV | +337.2 mV, -457.2 mV | 0 |
+| gain 1.08 | ±429.0 mV | 3 |
+| gain 1.12 | ±444.9 mV | 0 |
+| gain 0.85 | ±337.6 mV | 0 |
+| gain 0.9, offset 50 mV | +407.5 mV, -307.5 mV | 1 |
+| gain 0.9, offset -50 mV | +307.5 mV, -407.5 mV | 2 |
+
+Each model runs the sequence twice, and every wrong word, a frame of other than two cycles, `done`
+out of place, `sout` high outside the frame or `ten` high after `done` counts as one failure.
 
 ## Results
 
@@ -115,24 +180,46 @@ stretch CMRR row, by 0.43 dB. The extracted step error at ss_hot and ss_cold (0.
 and the SFDR at ss_cold (65.6 dB, where the largest spur is neither the second nor the third
 harmonic) are inside their rows but outside the design targets of 0.05% and 66 dB. The planted
 faults are caught: the M14 fault moves the booster inversion gain to -1.30 to -1.32, and the layout fault of
-the ota configuration fails LVS. The test mode, the model, the sequencer and its flow are not built
-yet, so their rows are not measured. Rows still open, with their reasons, are in `signoff/pending`,
-and the mismatch runs outside CI are in `doc/mismatch.md`.
+the ota configuration fails LVS. The model and the sequencer's OpenROAD flow are not built yet, so
+their rows are not measured. Rows still open, with their reasons, are in `signoff/pending`, and the
+mismatch runs outside CI are in `doc/mismatch.md`.
+
+The test-mode and logic rows have not been through a CI run yet. Their figures come from `signoff
+sim signoff/hokamp.toml BENCH --corner C`, one bench and corner at a time, with the ota and cmfb
+extracted and the other blocks on their schematics. Each `testmode` run took 5 to 5.5 minutes on one
+core. The held values are read 22 ns after the hold edge and the thresholds just before the falling
+edge at which the latch compares.
+
+| Reading | Threshold | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| +FS, first hold (mV) | +360 | 397.75 | 397.30 | 400.06 | 397.97 |
+| +FS, second hold (mV) | +440 | 397.75 | 397.30 | 400.12 | 397.96 |
+| -FS, first hold (mV) | -360 | -397.76 | -397.21 | -397.14 | -398.06 |
+| -FS, second hold (mV) | -440 | -397.94 | -397.47 | -397.40 | -398.21 |
+| Threshold less output common mode (mV) | | -0.13 to -0.32 | -0.23 to -0.49 | -0.42 to -0.75 | -0.09 to -0.23 |
+| Pass word, 3 required | | 3 | 3 | 3 | 3 |
+
+`seq_bench` gives 0 failures and `seq_reset` 0 unknown outputs, against 0 allowed for each. The
+sequencer fault (the window sign switched one edge early, `tests/faults/window_sign_early.patch`)
+gives 6 failures in `seq_bench` when applied to a copy, which `tests/test_logic.py` checks. The
+`signoff run` of that fault has not been made.
 
 ## Use
 
 The sign-off tool `signoff` must be installed (it is not part of this repository), together with
-ngspice, xschem, Magic, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
-whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-on the pending list in `signoff/pending`.
+ngspice, xschem, Magic, KLayout's Python module, Verilator, Icarus Verilog and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make run` | netlists and draws the cells, and simulates the whole circuit at tt, printing each held sample against its sampled input |
-| `make test` | netlists and draws the cells, runs the measurement and layout tests and the project's own rule check, then `signoff run` on `signoff/cmfb.toml`, `signoff/ota.toml` and `signoff/hokamp.toml` |
+| `make test` | netlists and draws the cells, builds the sequencer's d_cosim library, runs the measurement, layout and logic tests and the project's own rule check, then `signoff run` on `signoff/cmfb.toml`, `signoff/ota.toml` and `signoff/hokamp.toml` |
 | `make layout` | runs the Magic scripts into `build/layout` |
 | `make pictures` | renders `doc/ota_layout.png` and `doc/cmfb_layout.png` from the drawn cells |
 | `make crossings` | outside CI, every block's shortest bench at the corner crossings (`doc/crossings.md`) |
+| `make seq_bench` | the sequencer's self-checking testbench around the real-number model, in Icarus |
+| `make seq_reset` | the sequencer's reset test in Icarus |
 | `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |
 
 `bash .ci/run` installs what the tests use and runs `make test`. That run took 29 minutes on 8 cores.

@@ -354,3 +354,23 @@ Once the whole-circuit benches ramped their supply from zero, the sfdr bench mul
 current by the supply voltage at t = 0, and printed 0 mW at every corner (`signoff sim
 signoff/hokamp.toml sfdr`, commit 1e3cc91), which the power row took as met. The bench now takes
 the supply at the last point of the record.
+
+## Test-mode library written as .so
+
+The first build of the sequencer's d_cosim library left a file named `.so` in `build/cosim`.
+ngspice's vlnggen script names the library after the first source whose name ends in `.v`, and the
+sequencer and its wrapper are SystemVerilog files. The Makefile now renames the library to
+`build/cosim/sequencer.so`, and fails when vlnggen leaves none.
+
+## Test-mode thresholds under the held common mode
+
+The first testmode deck centred the thresholds on the output common mode averaged over each whole
+hold. At the four readings the centre sat 3.9 to 4.9 mV under the output common mode at tt and 6.3
+to 7.7 mV under it at ss_cold (testmode bench, ota and cmfb extracted), which moves the latch trip
+point by up to 15 mV. In each hold the common mode starts 15 to 20 mV under its held level and
+settles only 15 to 20 ns into the hold, and an average over whole periods would have sat 11 mV (tt)
+and 14 mV (ss_cold) under the held level (computed from the outputs of the same runs). The centre
+now tracks the common mode from 20 ns into each hold until 0.2 ns before the falling edge and keeps
+it for the rest of the period. The thresholds' common mode is then 0.13 to 0.32 mV under the
+outputs' at tt and 0.42 to 0.75 mV under it at ss_cold, where the output common mode still rises by
+0.3 to 0.8 mV a period after the sixteen warm-up periods.
