@@ -37,7 +37,7 @@ set supplyvalue = "$&supply"
 destroy all
 alter @vcontrol[pwl] = [ 0 0 1 0 ]
 alter @vdd[pwl] = [ 0 0 1u $supplyvalue 30u $supplyvalue ]
-tran 100p 7u 0 500p
+tran 100p 5.5u 0 500p
 let vcm = (v(outp) + v(outn))/2
 let vcmi = v(xdut.vcmi)
 let ncas = v(xdut.ncas)

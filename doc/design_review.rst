@@ -74,12 +74,12 @@ case below was accepted. None of them eased a requirement.
      - A noise estimate of 2kT/C alone leaves out the OTA in hold.
      - degrades a datasheet figure
      - The hold-phase term is taken from ``.noise`` and added to kT/C, as an estimate.
-     - the datasheet noise bench, not built yet (``noise`` in ``signoff/pending``)
+     - ``noise``, an ac bench of the ota in hold from 1 MHz, whose figures the datasheet gives
    * - R10
      - A start-up record of 3 us can never report more than 3 us against a 5 us limit, and a
        band around the record's own end passes a circuit stuck at a rail.
      - the startup row could not fail
-     - The ramped run lasts 7 us, and each quantity is sampled once a period and held to a 1%
+     - The ramped run lasts 5.5 us, beyond the 5 us limit, and each quantity is sampled once a period and held to a 1%
        band around the last sample of a settled run of the same circuit in the same deck, so a
        stuck or unfinished start-up fails.
      - ``startup``, and the stuck-rail and 3% cases of the start-up tests
@@ -126,7 +126,7 @@ case below was accepted. None of them eased a requirement.
      - device rating exceeded
      - M9 discharges the stack node into the bottom plate, with a 2u M3. 1.37 V worst at ff_cold
        with the ota and cmfb extracted.
-     - ``stress`` (row ``boot_vds`` of the project's own, at every corner)
+     - ``step`` (row ``boot_vds`` of the project's own, at every corner)
    * - R17
      - The slew rows read outp - outn, which the documents did not say.
      - a row could be read two ways
