@@ -9,7 +9,7 @@ DRAWN := cmfb ota
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules pictures test run mismatch crossings clean
+.PHONY: all netlists layout rules pictures model test run mismatch crossings clean
 
 all: netlists
 
@@ -44,7 +44,16 @@ $(JOINED): build/layout/ota.gds build/netlist/ota.spice layout/fingers.py
 pictures: layout
 	for cell in $(DRAWN); do klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
 
-test: netlists layout $(JOINED)
+# real-number model and its benches, built and linted on their own
+MODEL_BENCHES := hokamp_model_tb hokamp_model_sweep
+model:
+	@mkdir -p build/model
+	for bench in $(MODEL_BENCHES); do \
+		iverilog -g2012 -s $$bench -o build/model/$$bench.vvp model/hokamp_model.sv model/$$bench.sv || exit 1; \
+	done
+	verilator --lint-only -Wall model/hokamp_model.sv
+
+test: netlists layout $(JOINED) model
 	python3 -m pytest -q tests
 	$(MAKE) rules
 	signoff run signoff/cmfb.toml
