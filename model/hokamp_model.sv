@@ -26,8 +26,8 @@ module hokamp_model #(
     localparam real SLEW_VPS = SLEW_VUS * 1.0e6;
     localparam real LOOP_ERROR = 1.0 + 1.0 / (A0 * BETA);
 
-    // Cs in series with the top-plate capacitance shares its charge with the 1 pF load when S2
-    // closes, before the loop acts (Cs of 1 pF)
+    // when S2 closes, Cs (1 - BETA) in series with the top plates shares its charge with the 1 pF
+    // load before the loop acts, with Cs at its 1 pF
     localparam real SHARE = (1.0 - BETA) / (2.0 - BETA);
 
     real held;
@@ -60,7 +60,7 @@ module hokamp_model #(
         return (x < 0.0) ? -1.0 : 1.0;
     endfunction
 
-    // distance to the final level t seconds into the hold: slewing down to SLEW tau, then exponential
+    // distance to the final level t seconds into the hold: a slew down to SLEW_VPS TAU_S, then exponential
     function automatic real error_at(input real t);
         if (t < slew_s)
             return first_error - sign(first_error) * SLEW_VPS * t;

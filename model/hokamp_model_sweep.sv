@@ -67,7 +67,7 @@ module hokamp_model_sweep #(
         for (int index = 0; index < OFFSET_COUNT; index++)
             $display("offset %.6f %b %b %b %b", OFFSET_FIRST + index * OFFSET_STEP, offset_decisions[0][index],
                      offset_decisions[1][index], offset_decisions[2][index], offset_decisions[3][index]);
-        $finish(0);
+        $finish;
     end
 
 endmodule

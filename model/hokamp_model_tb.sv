@@ -38,28 +38,20 @@ module hokamp_model_tb #(
     real rise, fall, level, common, limit, reading;
 
     initial begin
-        if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("result=%s", result_path)) begin
-            $display("error: +stimulus= and +result= are both needed");
-            $finish(1);
-        end
+        if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("result=%s", result_path))
+            $fatal(1, "+stimulus= and +result= are both needed");
         stimulus = $fopen(stimulus_path, "r");
         result = $fopen(result_path, "w");
-        if (stimulus == 0 || result == 0) begin
-            $display("error: cannot open %s or %s", stimulus_path, result_path);
-            $finish(1);
-        end
+        if (stimulus == 0 || result == 0)
+            $fatal(1, "cannot open %s or %s", stimulus_path, result_path);
 
         count = 0;
         while (!$feof(stimulus)) begin
             fields = $fscanf(stimulus, "%f %f %f %f %f %d\n", rise, fall, level, common, limit, ten_in);
-            if (fields != 6) begin
-                $display("error: line %0d of %s has %0d fields, not 6", count + 1, stimulus_path, fields);
-                $finish(1);
-            end
-            if (rise < $realtime || fall - rise <= READ_NS) begin
-                $display("error: hold %0d from %f to %f ns is out of order or shorter than %f ns", count, rise, fall, READ_NS);
-                $finish(1);
-            end
+            if (fields != 6)
+                $fatal(1, "line %0d of %s has %0d fields, not 6", count + 1, stimulus_path, fields);
+            if (rise < $realtime || fall - rise <= READ_NS)
+                $fatal(1, "hold %0d from %f to %f ns is out of order or shorter than %f ns", count, rise, fall, READ_NS);
 
             // inputs change during sampling, well before the edge that takes them
             vin = level;
@@ -77,7 +69,7 @@ module hokamp_model_tb #(
         end
         $fclose(result);
         $display("holds = %0d", count);
-        $finish(0);
+        $finish;
     end
 
 endmodule

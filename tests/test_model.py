@@ -321,3 +321,8 @@ def test_testmode_sweeps(tmp_path):
     assert figures == pytest.approx({"pass_scale_min": 0.901, "pass_scale_max": 1.101,
                                      "pass_offset_min_mv": -39.5, "pass_offset_max_mv": 39.5}, abs=1e-9)
     assert (tmp_path / "testmode_sweep.txt").is_file()
+
+
+def test_model_hold_shorter_than_reading(tmp_path):
+    with pytest.raises(MeasureError, match="exited with code"):
+        model.run_model(tmp_path, "short", PARAMETERS, [(25e-9, 40e-9, 0.4, 0.0, 0.0, 0)])
