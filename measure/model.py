@@ -26,7 +26,6 @@ RECORD = 4096
 RECORD_CYCLES = 223
 AMPLITUDE = 0.4
 FULL_SCALE = 0.4
-THRESHOLDS = (0.36, 0.44)
 SCALES = (0.85, 0.001, 301)
 OFFSETS = (-0.06, 0.0005, 241)
 
@@ -82,24 +81,18 @@ def pwl_value(points, time):
 
 
 def holds(clock, level):
-    """(rising, falling) crossings of level, one pair for every hold that ends inside the pwl."""
-    times = [point[0] for point in clock]
-    values = [point[1] for point in clock]
-    rising, falling, start = [], [], 0
-    while True:
-        found = crossing(times[start:], values[start:], level, 1)
-        if found is None:
-            break
-        rising.append(found)
-        start = next(index for index, time in enumerate(times) if time >= found)
-        found = crossing(times[start:], values[start:], level, -1)
-        if found is None:
-            raise MeasureError(f"the clock rises at {rising[-1]:g} s and never falls again")
-        falling.append(found)
-        start = next(index for index, time in enumerate(times) if time >= found)
-    if not rising:
+    """(rising, falling) crossings of level, one pair for every hold that starts inside the pwl."""
+    edges = []
+    for (start, before), (stop, after) in zip(clock, clock[1:]):
+        if before < level <= after or before >= level > after:
+            edges.append((start + (level - before) / (after - before) * (stop - start), after > before))
+    while edges and not edges[0][1]:
+        edges.pop(0)
+    if not edges:
         raise MeasureError("the clock never rises")
-    return list(zip(rising, falling))
+    if edges[-1][1]:
+        raise MeasureError(f"the clock rises at {edges[-1][0]:g} s and never falls again")
+    return [(rise, fall) for (rise, _), (fall, _) in zip(edges[0::2], edges[1::2])]
 
 
 def step_sequence(text, vdd, clock="vclk", source="vd"):
@@ -235,6 +228,23 @@ def read_result(path, count):
             raise MeasureError(f"{where} is not 'hold value cmp' for hold {index}")
         result.append((number(row[1], where), int(row[2])))
     return result
+
+
+def sweep_table(output, counts):
+    """{sweep: [(value, four latch decisions)]} from the lines of the sweep bench, counts points each."""
+    table = {name: [] for name in counts}
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in table:
+            continue
+        where = f"sweep line '{line.strip()}'"
+        if len(fields) != 6 or any(field not in ("0", "1") for field in fields[2:]):
+            raise MeasureError(f"garbled {where}")
+        table[fields[0]].append((number(fields[1], where), [int(field) for field in fields[2:]]))
+    for name, count in counts.items():
+        if len(table[name]) != count:
+            raise MeasureError(f"the sweep printed {len(table[name])} {name} points, not {count}")
+    return table
 
 
 def sweep_passes(decisions):
@@ -381,8 +391,8 @@ def measure(argv):
 
     return [("agree_mv", agree_mv), ("sfdr_db", spectrum["sfdr_db"]), ("hd3_db", spectrum["hd3_db"]),
             ("gain_db", ota["gain_db"]), ("gbw_mhz", ota["ugf_hz"] / 1e6), ("slew_vus", figures["slew_vus"]),
-            ("acm", figures["acm"]), ("beta", beta), ("leak_ns", leak_s * 1e9), ("offset_mv", figures["offset_v"] * 1e3),
-            ("cubic", cubic), *windows]
+            ("acm", figures["acm"]), ("beta", beta), ("leak_ns", leak_s * 1e9),
+            ("offset_mv", figures["offset_v"] * 1e3), ("cubic", cubic), *windows]
 
 
 def testmode_sweeps(folder, parameters):
@@ -393,26 +403,16 @@ def testmode_sweeps(folder, parameters):
     binary = icarus(folder, "model_sweep", "hokamp_model_sweep",
                     [MODEL / "hokamp_model.sv", MODEL / "hokamp_model_sweep.sv"],
                     {**base, **sweeps, "SCALE_COUNT": SCALES[2], "OFFSET_COUNT": OFFSETS[2]})
-    output = run(["vvp", "-n", str(binary)], folder / "model_sweep.log", folder)
-    table = {"scale": [], "offset": []}
-    for line in output.splitlines():
-        fields = line.split()
-        if not fields or fields[0] not in table:
-            continue
-        where = f"sweep line '{line.strip()}'"
-        if len(fields) != 6 or any(field not in ("0", "1") for field in fields[2:]):
-            raise MeasureError(f"garbled {where}")
-        table[fields[0]].append((number(fields[1], where), [int(field) for field in fields[2:]]))
-    for name, count in (("scale", SCALES[2]), ("offset", OFFSETS[2])):
-        if len(table[name]) != count:
-            raise MeasureError(f"the sweep printed {len(table[name])} {name} points, not {count}")
+    table = sweep_table(run(["vvp", "-n", str(binary)], folder / "model_sweep.log", folder),
+                        {"scale": SCALES[2], "offset": OFFSETS[2]})
 
     lines = ["sweep value positive_pass negative_pass"]
     windows = {}
     for name in ("scale", "offset"):
         values = [value for value, _ in table[name]]
         passes = [sweep_passes(decisions) for _, decisions in table[name]]
-        lines += [f"{name} {value:.6g} {int(positive)} {int(negative)}" for value, (positive, negative) in zip(values, passes)]
+        lines += [f"{name} {value:.6g} {int(positive)} {int(negative)}"
+                  for value, (positive, negative) in zip(values, passes)]
         windows[name] = pass_window(values, [positive and negative for positive, negative in passes])
     (folder / "testmode_sweep.txt").write_text("\n".join(lines) + "\n")
     return [("pass_scale_min", windows["scale"][0]), ("pass_scale_max", windows["scale"][1]),

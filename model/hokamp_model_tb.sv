@@ -51,7 +51,8 @@ module hokamp_model_tb #(
             if (fields != 6)
                 $fatal(1, "line %0d of %s has %0d fields, not 6", count + 1, stimulus_path, fields);
             if (rise < $realtime || fall - rise <= READ_NS)
-                $fatal(1, "hold %0d from %f to %f ns is out of order or shorter than %f ns", count, rise, fall, READ_NS);
+                $fatal(1, "hold %0d from %f to %f ns is out of order or shorter than %f ns",
+                       count, rise, fall, READ_NS);
 
             // inputs change during sampling, well before the edge that takes them
             vin = level;

@@ -48,6 +48,19 @@ def test_step_sequence_threshold_follows_supply():
     assert sequence[0][0] == pytest.approx(25.05e-9, abs=1e-15)
 
 
+def test_holds_with_points_on_the_threshold():
+    clock = [(0, 0), (10e-9, 0.6), (20e-9, 1.2), (30e-9, 1.2), (40e-9, 0.6), (50e-9, 0), (60e-9, 0.6),
+             (70e-9, 1.2), (80e-9, 0)]
+    times = [time for hold in model.holds(clock, 0.6) for time in hold]
+    assert times == pytest.approx([10e-9, 40e-9, 60e-9, 75e-9], abs=1e-18)
+
+
+def test_holds_clock_starting_high():
+    clock = [(0, 1.2), (10e-9, 1.2), (10.1e-9, 0), (20e-9, 0), (20.1e-9, 1.2), (30e-9, 1.2), (30.1e-9, 0)]
+    times = [time for hold in model.holds(clock, 0.6) for time in hold]
+    assert times == pytest.approx([20.05e-9, 30.05e-9], abs=1e-18)
+
+
 def test_step_sequence_unended_hold():
     with pytest.raises(MeasureError, match="never falls"):
         model.step_sequence((CASES / "model_step_unended.sp").read_text(), 1.2)
@@ -244,6 +257,24 @@ def test_sweep_passes():
     assert model.sweep_passes([1, 0, 0, 0]) == (True, False)
 
 
+def test_sweep_table():
+    output = "noise\nscale 0.900000 1 0 0 1\noffset -0.001000 0 1 0 1\nscale 0.901000 1 1 0 1\n"
+    table = model.sweep_table(output, {"scale": 2, "offset": 1})
+    assert table == {"scale": [(0.9, [1, 0, 0, 1]), (0.901, [1, 1, 0, 1])], "offset": [(-0.001, [0, 1, 0, 1])]}
+
+
+@pytest.mark.parametrize("output, words", [
+    ("scale 0.9 1 0 0\n", "garbled"),
+    ("scale 0.9 1 0 x 1\n", "garbled"),
+    ("scale nan 1 0 0 1\n", "finite"),
+    ("scale 0.9 1 0 0 1\nscale 0.91 1 0 0 1\n", "2 scale points, not 1"),
+    ("", "0 scale points"),
+])
+def test_sweep_table_garbled(output, words):
+    with pytest.raises(MeasureError, match=words):
+        model.sweep_table(output, {"scale": 1})
+
+
 def test_pass_window():
     values = [0.88, 0.89, 0.90, 0.91, 0.92, 0.93]
     assert model.pass_window(values, [False, False, True, True, True, False]) == (0.90, 0.92)
@@ -273,7 +304,8 @@ def loop_level(x, parameters):
 
 
 def test_model_settled_level(tmp_path):
-    holds = [(25e-9, 50e-9, 0.4, 0.1, 0.39, 1), (75e-9, 100e-9, -0.3, 0.0, -0.31, 1), (125e-9, 150e-9, 0.2, -0.05, 0.0, 0)]
+    holds = [(25e-9, 50e-9, 0.4, 0.1, 0.39, 1), (75e-9, 100e-9, -0.3, 0.0, -0.31, 1),
+             (125e-9, 150e-9, 0.2, -0.05, 0.0, 0)]
     result = model.run_model(tmp_path, "settled", PARAMETERS, holds)
     expected = [loop_level(vin, PARAMETERS) + 0.001 + 0.002 * vcm for _, _, vin, vcm, _, _ in holds]
     assert [value for value, _ in result] == pytest.approx(expected, abs=1e-9)
