@@ -115,9 +115,85 @@ stretch CMRR row, by 0.43 dB. The extracted step error at ss_hot and ss_cold (0.
 and the SFDR at ss_cold (65.6 dB, where the largest spur is neither the second nor the third
 harmonic) are inside their rows but outside the design targets of 0.05% and 66 dB. The planted
 faults are caught: the M14 fault moves the booster inversion gain to -1.30 to -1.32, and the layout fault of
-the ota configuration fails LVS. The test mode, the model, the sequencer and its flow are not built
-yet, so their rows are not measured. Rows still open, with their reasons, are in `signoff/pending`,
+the ota configuration fails LVS. The test mode, the sequencer and its flow are not built yet, so
+their rows are not measured. Rows still open, with their reasons, are in `signoff/pending`,
 and the mismatch runs outside CI are in `doc/mismatch.md`.
+
+## Model
+
+`model/hokamp_model.sv` is a real-number SystemVerilog model of the sample-and-hold for records that
+are too long for the transistors, such as the 4096-point spectrum and the test-mode sweeps. It samples
+`vin` at the rising edge of `clk` and holds the level v that the flip-around loop settles to for the
+sampled input x, where v (1 + 1/(A0·BETA)) + CUBIC·v³/BETA = x·SCALE, and adds OFFSET_V and
+ACM·`vcm_in`. While the loop settles, the top plates carry BETA times the difference of input and
+output, and R3/R4 drain part of that charge with the time constant LEAK_S (Cs·R3), so the level is
+taken for the input less BETA/LEAK_S times the integral of that difference. The output leaves reset
+at zero, jumps by the charge-sharing fraction (1 - BETA)/(2 - BETA) of the level when S2 closes,
+slews at SLEW_VUS and settles with τ = 1/(2π·BETA·GBW_HZ). The model evaluates these closed forms
+at every nanosecond of hold, reads zero while `clk` is low, and latches `cmp` = `vout` > `threshold`
+at each falling edge while `ten` is high. It leaves out the common-mode loop, the non-overlap delay
+of about 1.2 ns before S2 closes and the ringing of the 65 degree loop. `make model` builds it with
+its two testbenches in Icarus and lints it with Verilator.
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | in | low samples, high holds |
+| `ten` | in | test enable, the latch compares at each falling edge of `clk` |
+| `vin` | in, real | differential input, V |
+| `vcm_in` | in, real | input common mode less its nominal level, V |
+| `threshold` | in, real | latch threshold `thp` - `thn`, V |
+| `vout` | out, real | differential held output, V, zero while the output is reset |
+| `cmp` | out | latch decision, kept while `ten` is low |
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| `A0` | DC gain of the ota | `benches/model_ota.sp`, ac at 1 Hz on the open-loop fixture of `ota_ac` |
+| `GBW_HZ` | unity-gain frequency with 1 pF per output | `benches/model_ota.sp`, the same ac run |
+| `SLEW_VUS` | differential slew rate, mean of both edges | `benches/model_slew.sp`, a 0.25 V input step into 1 pF plus 0.24 pF per output, steepest slope from 20% to 80% of 0.4 V |
+| `ACM` | common-mode to differential gain of the hold, -Acd·BETA/(1 + A0·BETA) | `benches/model_ota.sp`, Acd of the ota at 10 Hz |
+| `BETA`, `LEAK_S` | feedback factor and Cs·R3 | `benches/model_beta.sp`, top plates over outputs at 10 kHz in the hold loop of `loop_ac`, fitted to jωCs·R3/(1 + jω(Cs + Cp)·R3) |
+| `OFFSET_V`, `CUBIC` | output offset and third-order input error of the ota | `benches/model_ota.sp`, a dc sweep of the output difference from -0.44 to 0.44 V, least squares on the input beyond vout/A0 |
+| `SCALE` | gain of the hold, 1 except in the test-mode sweeps | |
+
+The command bench `model` makes every parameter at its corner, runs the deck of the `step` bench
+(`benches/step.sp`) on the same netlists, and runs the model on the hold sequence of that deck, with
+each held sample read 22 ns after its hold edge. `agree_mv` is the worst difference between the model
+and the transistors over the held samples that the `step` bench reads (the two stretched holds at
+825 ns and 1170 ns). The sixteen periods before them warm up the CMFB from its preset, which the model
+does not carry, so they are listed in `model_step.txt` of the run folder and not compared. The bench
+then runs the model for 4096 samples of 0.8 Vppd at 20 MS/s with 223 cycles (1.0889 MHz) and prints
+the SFDR of its held values, and it sweeps SCALE and OFFSET_V through the two full-scale steps of the
+test mode against the latch window of 0.36 V to 0.44 V (`testmode_sweep.txt`). The pass edges are
+the first and last swept values at which both steps pass, at steps of 0.001 and 0.5 mV.
+
+The figures below are model against extracted layout: the ota and the cmfb are extracted (capacitance
+only) and the other blocks are schematics, from `signoff sim signoff/hokamp.toml model --corner C`
+of commit d84bcb9, one corner to a run and two runs at a time. The CPU time is that of the whole
+bench on one core, almost all of it the transistor step deck, on a machine shared with other runs.
+Earlier runs of the same bench with less load took 4 min 45 s to 5 min 21 s.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `agree_mv`, model against transistors, ≤ 2 mV | 0.272 | 0.283 | 1.572 | 0.273 |
+| `sfdr_db`, 4096 points, stretch ≥ 66 dB at ss_hot and ss_cold | 91.8 | 82.0 | 94.4 | 95.4 |
+| `gain_db` | 50.55 | 48.20 | 53.49 | 52.46 |
+| `gbw_mhz` | 216.2 | 170.5 | 223.5 | 267.5 |
+| `slew_vus` | 315.0 | 246.9 | 344.6 | 384.8 |
+| `acm` | 9.18e-4 | 7.41e-4 | 8.30e-4 | 1.23e-3 |
+| `beta` | 0.781 | 0.801 | 0.795 | 0.759 |
+| `leak_ns` (Cs·R3) | 492 | 601 | 590 | 396 |
+| `offset_mv` | -0.069 | -0.057 | -0.053 | -0.096 |
+| `cubic` (1/V²) | 4.63e-4 | 1.50e-3 | 3.62e-4 | 3.02e-4 |
+| `pass_scale_min` to `pass_scale_max` | 0.905 to 1.105 | 0.906 to 1.107 | 0.904 to 1.104 | 0.905 to 1.105 |
+| `pass_offset_min_mv` to `pass_offset_max_mv` | -37.5 to 37.5 | -37.0 to 37.0 | -38.0 to 38.0 | -38.0 to 38.0 |
+| CPU time of the bench | 6 min 1 s | 5 min 34 s | 6 min 52 s | 6 min 57 s |
+
+The SFDR of the model is within 1.5 dB of the 128-point `sfdr` bench on the transistors at tt, ss_hot
+and ff_cold. At ss_cold the held samples of the transistors carry an offset of about 1.1 mV that the
+model does not, which is most of the 1.57 mV there. It comes from the balance trim, whose replica
+gates follow `vrep` only slowly after start-up at ss_cold (design notes, Ota offset drifting at
+ss_cold). The transistors give 65.6 dB of SFDR at ss_cold against 94.4 dB on the model, and whether
+the same drift sets that spur was not checked.
 
 ## Use
 
@@ -129,8 +205,9 @@ on the pending list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make run` | netlists and draws the cells, and simulates the whole circuit at tt, printing each held sample against its sampled input |
-| `make test` | netlists and draws the cells, runs the measurement and layout tests and the project's own rule check, then `signoff run` on `signoff/cmfb.toml`, `signoff/ota.toml` and `signoff/hokamp.toml` |
+| `make test` | netlists and draws the cells, builds and lints the model, runs the measurement and layout tests and the project's own rule check, then `signoff run` on `signoff/cmfb.toml`, `signoff/ota.toml` and `signoff/hokamp.toml` |
 | `make layout` | runs the Magic scripts into `build/layout` |
+| `make model` | builds the real-number model with its testbenches in Icarus and lints it with Verilator |
 | `make pictures` | renders `doc/ota_layout.png` and `doc/cmfb_layout.png` from the drawn cells |
 | `make crossings` | outside CI, every block's shortest bench at the corner crossings (`doc/crossings.md`) |
 | `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |

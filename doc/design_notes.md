@@ -354,3 +354,39 @@ Once the whole-circuit benches ramped their supply from zero, the sfdr bench mul
 current by the supply voltage at t = 0, and printed 0 mW at every corner (`signoff sim
 signoff/hokamp.toml sfdr`, commit 1e3cc91), which the power row took as met. The bench now takes
 the supply at the last point of the record.
+
+## Static transfer of the ota on the wrong branch
+
+The first dc sweep of the open-loop fixture for the model's third-order term returned -0.439 V of
+output at -0.44 V of drive and +0.269 V at -0.42 V (tt, extracted ota). In a dc analysis the only
+path to the servo node is the 1e12 Ohm servo resistor, where a current inside ngspice's 1 pA
+tolerance stands for a volt, so the servo did not hold the output difference and the sweep left the
+first point for another solution. The model's ota deck sets the servo resistor to 1 Ohm after its ac
+runs, and the slew deck does the same before its transients, so the servo follows at dc and stays
+frozen over a transient.
+
+## Model held level high by the charge that R3/R4 drain
+
+With finite gain, the third-order term and the offset only, the model held 0.816 mV above the
+transistors at the 825 ns hold and 0.777 mV below them at the 1170 ns hold (tt, `benches/step.sp` on
+the extracted ota). While the loop settles, the top plates carry about BETA times the difference of
+input and output, up to 0.3 V for a few nanoseconds, and R3/R4 drain that charge into the sense node
+with Cs·R3 of about 490 ns. The model now takes its level for the input less BETA/(Cs·R3) times the
+integral of that difference, with Cs·R3 from the hold loop at 10 kHz, and agrees within 0.27 mV at
+tt. Cs·R3 is read from the top-plate ratio jωCs·R3/(1 + jω(Cs + Cp)·R3), which also gives BETA, so
+both come from one ac point.
+
+## Ota offset drifting at ss_cold
+
+At ss_cold the transistors' held samples of the step deck carry a differential offset that grows from
+about 0.1 mV in magnitude at 325 ns to 1.2 mV at 775 ns, and the shorted outputs during sampling read up to 1.05 mV
+(model bench, extracted ota). The open-loop fixture gives 42 uV of input offset at the same corner,
+whether its common-mode servo has a gain of 20 or of 1 as the switched-capacitor CMFB has, and at most
+84 uV for input common modes from -100 to 40 mV. A copy of the step deck that saved the trim
+gates showed that the replica gates of the M16 side, which code 64 ties to `vrep`, lag `vrep` by up to
+250 mV while `vrep` falls from 1 V to 0.54 V after the supply ramp: g16_0 is still at 0.644 V against
+0.561 V at 895 ns. Their NMOS switches (0.3u/0.13u) pass `vrep` with their gates at 1.08 V, which
+leaves them barely on at ss_cold, so the replicas on that side stay partly off and unbalance the
+pair. The model has no term for it, so it agrees within 1.57 mV at ss_cold against 0.27 to 0.28 mV
+at the other corners. A PMOS device beside each of these NMOS switches might let the gates follow
+`vrep` from above, but that change lies in the ota and was not tried.
