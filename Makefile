@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 SEQUENCER_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules pictures area test run mismatch crossings flow seq_bench seq_reset clean
+.PHONY: all netlists layout rules pictures area model test run mismatch crossings flow seq_bench seq_reset clean
 
 all: netlists
 
@@ -79,7 +79,18 @@ area: netlists layout
 		$(foreach cell,$(DRAWN),--drawn $(cell)=build/layout/$(cell).gds) \
 		--lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --table build/area/table.md
 
-test: netlists layout $(JOINED) $(COSIM)
+
+# real-number model and its benches, built and linted on their own
+MODEL_BENCHES := hokamp_model_tb hokamp_model_sweep
+model:
+	@mkdir -p build/model
+	for bench in $(MODEL_BENCHES); do \
+		iverilog -g2012 -s $$bench -o build/model/$$bench.vvp model/hokamp_model.sv model/$$bench.sv || exit 1; \
+	done
+	verilator --lint-only -Wall model/hokamp_model.sv
+
+
+test: netlists layout $(JOINED) $(COSIM) model
 	python3 -m pytest -q tests
 	$(MAKE) rules
 	signoff run signoff/cmfb.toml
