@@ -88,6 +88,27 @@ def cmrr_samples(spec, png):
     plt.close(fig)
 
 
+def model_spectrum(spec, png, corner="ss_cold"):
+    path = spec / "model" / corner / "model_sfdr_result.txt"
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(rows) != 4096 or any(len(row) != 3 for row in rows):
+        raise MeasureError(f"{path} does not hold 4096 samples of three columns")
+    held = numpy.array([float(row[1]) for row in rows])
+    magnitude = numpy.abs(numpy.fft.rfft(held)) / (len(held) / 2)
+    dbfs = 20 * numpy.log10(numpy.maximum(magnitude, 1e-12) / 0.4)
+    frequency = numpy.fft.rfftfreq(len(held), d=50e-9)
+    fig, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(frequency[1:] / 1e6, dbfs[1:], linewidth=0.6)
+    axis.set_ylim(-160, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dB of full scale")
+    axis.set_title(f"model, 4096 samples at 20 MS/s, {corner}", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    fig.tight_layout()
+    fig.savefig(png, dpi=100)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's plots from a sign-off run")
     parser.add_argument("run", type=Path, help="a run folder of signoff, such as build/signoff/hokamp")
@@ -97,6 +118,7 @@ def main(argv=None):
     try:
         step_response(spec, options.out / "step_response.png")
         cmrr_samples(spec, options.out / "cmrr_samples.png")
+        model_spectrum(spec, options.out / "model_spectrum.png")
     except (MeasureError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -76,15 +76,223 @@ samples, at code 64, is plotted beside it.
 
 ## Test mode
 
-<!-- test mode -->
+The test sequencer, `rtl/sequencer.sv`, runs on the macro's 20 MHz clock. It steps the hold through
+a positive and a negative full-scale input and has the latch compare each held step with a window
+threshold 40 mV inside and 40 mV outside its full-scale level. A step passes only when the latch goes
+high against the inner threshold and stays low against the outer one.
+
+| Pin | Direction | Description |
+|---|---|---|
+| `clk` | in | the macro's clock |
+| `rst_n` | in | asynchronous reset, active low |
+| `start` | in | starts a sequence when it is high at a rising edge in `IDLE`, and must fall before another sequence can start |
+| `cmp` | in | the latch output, produced at the falling edge that ends a hold and kept through the next hold |
+| `ten` | out | test enable to the macro, which clocks the latch |
+| `in_negative` | out | input select, +0.4 V differential when low and -0.4 V when high |
+| `th_negative`, `th_upper` | out | threshold select, `thp - thn` = ±0.36 V or ±0.44 V (negative when `th_negative` is high, 0.44 V when `th_upper` is high) |
+| `sout` | out | pass word, msb first, one bit a clock while `frame` is high |
+| `frame` | out | high for the two bits of the word |
+| `done` | out | high from the edge after the word until `start` falls |
+
+An input selected at one rising edge is sampled in the low phase after it and held from the next
+edge, the latch compares it at the falling edge that ends that hold, and the sequencer reads `cmp`
+at the rising edge after. The threshold select therefore runs one edge behind the input select.
+Edges are counted from the one at which `start` is first seen high.
+
+| Edge | State | `cmp` read at this edge | Set at this edge |
+|---|---|---|---|
+| 0 | `IDLE` | | `ten` high, +FS input, threshold +0.36 V |
+| 1 | `FILL` | | |
+| 2 | `POS_LOWER` | +FS against +0.36 V, must be high | -FS input, threshold +0.44 V |
+| 3 | `POS_UPPER` | +FS against +0.44 V, must be low | threshold -0.36 V |
+| 4 | `NEG_LOWER` | -FS against -0.36 V, must be low | threshold -0.44 V |
+| 5 | `NEG_UPPER` | -FS against -0.44 V, must be high | `ten` low, +FS input, `frame` high, msb on `sout` |
+| 6 | `SHIFT_LOW` | | lsb on `sout` |
+| 7 | `FINISHED` | | `frame` low, `done` high |
+
+The msb of the pass word is the negative step and the lsb the positive one, so a macro that holds
+both steps inside their windows gives 3.
+
+The `testmode` bench runs the sequencer in ngspice through d_cosim, built by Verilator with
+ngspice's vlnggen script into `build/cosim/sequencer.so`. A wrapper, `benches/sequencer_cosim.sv`,
+packs the inputs into one vector and the outputs into another, because vlnggen reorders ports. The
+d_cosim outputs are delayed by 12.5 ns, so the input select moves in the middle of a hold as in the
+step bench. The thresholds are placed about the output common mode taken in the last 5 ns of each
+hold, because the latch trip point moves by about 1.9 mV per mV of difference between the two
+common modes. The `seq_bench` testbench runs the sequencer around the real-number model in Icarus
+with the nine models below, and `seq_reset` counts the sequencer's outputs that are unknown after
+reset is asserted with every input unknown and after it is released with the clock running.
+
+| Model | Held step | Pass word |
+|---|---|---|
+| nominal | ±397.2 mV | 3 |
+| gain 2 (`SCALE` = 2.0) | ±794.1 mV | 0 |
+| offset 60 mV (`OFFSET_V` = 0.06) | +457.2 mV, -337.2 mV | 0 |
+| offset -60 mV | +337.2 mV, -457.2 mV | 0 |
+| gain 1.08 | ±429.0 mV | 3 |
+| gain 1.12 | ±444.9 mV | 0 |
+| gain 0.85 | ±337.6 mV | 0 |
+| gain 0.9, offset 50 mV | +407.5 mV, -307.5 mV | 1 |
+| gain 0.9, offset -50 mV | +307.5 mV, -407.5 mV | 2 |
+
+Each model runs the sequence twice, and every wrong word, a frame of other than two cycles, `done`
+out of place, `sout` high outside the frame or `ten` high after `done` counts as one failure.
+
+The `testmode` figures at each corner, from the sign-off run named under Characteristics, with the
+held differential output (`held1_mv` to `held4_mv`) of the four readings in the order of the table
+above:
+
+<!-- begin testmode: written by doc/tables.py from a sign-off run -->
+<!-- end testmode -->
+
 
 ## Model
 
-<!-- model -->
+`model/hokamp_model.sv` is a real-number SystemVerilog model of the sample-and-hold for records that
+are too long for the transistors, such as the 4096-point spectrum and the test-mode sweeps. It samples
+`vin` at the rising edge of `clk` and holds the level v that the flip-around loop settles to for the
+sampled input x, where v (1 + 1/(A0·BETA)) + CUBIC·v³/BETA = x·SCALE, and adds OFFSET_V and
+ACM·`vcm_in`. While the loop settles, the top plates carry BETA times the difference of input and
+output, and R3/R4 drain part of that charge with the time constant LEAK_S (Cs·R3), so the level is
+taken for the input less BETA/LEAK_S times the integral of that difference. The output leaves reset
+at zero, jumps by the charge-sharing fraction (1 - BETA)/(2 - BETA) of the level when S2 closes,
+slews at SLEW_VUS and settles with τ = 1/(2π·BETA·GBW_HZ). The model evaluates these closed forms
+at every nanosecond of hold, reads zero while `clk` is low, and latches `cmp` = `vout` > `threshold`
+at each falling edge while `ten` is high. It leaves out the common-mode loop, the non-overlap delay
+of about 1.2 ns before S2 closes and the ringing of the 65 degree loop. `make model` builds it with
+its two testbenches in Icarus and lints it with Verilator.
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | in | low samples, high holds |
+| `ten` | in | test enable, the latch compares at each falling edge of `clk` |
+| `vin` | in, real | differential input, V |
+| `vcm_in` | in, real | input common mode less its nominal level, V |
+| `threshold` | in, real | latch threshold `thp` - `thn`, V |
+| `vout` | out, real | differential held output, V, zero while the output is reset |
+| `cmp` | out | latch decision, kept while `ten` is low |
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| `A0` | DC gain of the ota | `benches/model_ota.sp`, ac at 1 Hz on the open-loop fixture of `ota_ac` |
+| `GBW_HZ` | unity-gain frequency with 1 pF per output | `benches/model_ota.sp`, the same ac run |
+| `SLEW_VUS` | differential slew rate, mean of both edges | `benches/model_slew.sp`, a 0.25 V input step into 1 pF plus 0.24 pF per output, steepest slope from 20% to 80% of 0.4 V |
+| `ACM` | common-mode to differential gain of the hold, -Acd·BETA/(1 + A0·BETA) | `benches/model_ota.sp`, Acd of the ota at 10 Hz |
+| `BETA`, `LEAK_S` | feedback factor and Cs·R3 | `benches/model_beta.sp`, top plates over outputs at 10 kHz in the hold loop of `loop_ac`, fitted to jωCs·R3/(1 + jω(Cs + Cp)·R3) |
+| `OFFSET_V`, `CUBIC` | output offset and third-order input error of the ota | `benches/model_ota.sp`, a dc sweep of the output difference from -0.44 to 0.44 V, least squares on the input beyond vout/A0 |
+| `SCALE` | gain of the hold, 1 except in the test-mode sweeps | |
+
+The command bench `model` makes every parameter at its corner, runs the deck of the `step` bench
+(`benches/step.sp`) on the same netlists, and runs the model on the hold sequence of that deck, with
+each held sample read 22 ns after its hold edge. `agree_mv` is the worst difference between the model
+and the transistors over the held samples that the `step` bench reads (the two stretched holds at
+825 ns and 1170 ns). The sixteen periods before them warm up the CMFB from its preset, which the model
+does not carry, so they are listed in `model_step.txt` of the run folder and not compared. The bench
+then runs the model for 4096 samples of 0.8 Vppd at 20 MS/s with 223 cycles (1.0889 MHz) and prints
+the SFDR of its held values, and it sweeps SCALE and OFFSET_V through the two full-scale steps of the
+test mode against the latch window of 0.36 V to 0.44 V (`testmode_sweep.txt`). The pass edges are
+the first and last swept values at which both steps pass, at steps of 0.001 and 0.5 mV.
+
+The figures below are model against extracted layout, from the sign-off run named under
+Characteristics: the ota and the cmfb are extracted (capacitance only) and the other blocks are
+schematics.
+
+<!-- begin model: written by doc/tables.py from a sign-off run -->
+<!-- end model -->
+
+The SFDR of the model is within 1.5 dB of the 128-point `sfdr` bench on the transistors at tt, ss_hot
+and ff_cold. At ss_cold the held samples of the transistors carry an offset of about 1.1 mV that the
+model does not, which is most of the 1.57 mV there. It comes from the balance trim, whose replica
+gates follow `vrep` only slowly after start-up at ss_cold (design notes, Ota offset drifting at
+ss_cold). The transistors give 65.6 dB of SFDR at ss_cold against 94.4 dB on the model, and whether
+the same drift sets that spur was not checked.
+
+
+## Sequencer logic
+
+The test sequencer (`rtl/sequencer.sv`) is synthesized, placed and routed by the stock
+OpenROAD-flow-scripts flow for ihp-sg13g2, used where it is installed (`$FLOW_HOME`). The design's
+settings are in `flow/config.mk` and its constraints in `flow/sequencer.sdc`. Yosys reads the
+SystemVerilog through its slang front end. The flow repairs the slow and fast corners together with
+a hold margin of 0.1 ns, builds the clock tree in clusters of at most 8 sinks (the fanout limit of
+the kit's Liberty), routes on a 0.48 um by 0.42 um track grid and fills the rows with filler cells
+only. The stock flow inserts fill after detailed routing, and the kit's decaps draw Metal1 inside the
+row that the router never saw.
+
+`make flow` runs `flow/seq_flow.py`. It clears `build/flow`, runs the flow on two cores to the
+filled layout and times the result again, one OpenROAD session for each corner, from the kit's
+Liberty, wiring extracted by the flow's OpenRCX rules and the same SDC. Both corners take a derate
+of 0.95 early and 1.05 late on cells and nets. The violation count adds the detailed router's DRC
+markers (held to the count in its log), the nets that break the antenna rule and the nets left
+unrouted. The script prints each figure as `name = value` and exits non-zero, printing no figure,
+when a step fails or a report is missing or cannot be read. It is the `seq_flow` bench of
+`signoff/hokamp.toml`.
+
+| Check | Liberty | Wiring |
+|---|---|---|
+| setup and recovery | slow, 1.08 V, 125 C | extracted RC scaled by 1.1 |
+| hold and removal | fast, 1.32 V, -40 C | extracted RC scaled by 0.9 |
+
+The clock is 20 MHz on `clk`. Port delays count from the clock edge at the `clk` pin.
+
+| Port | Edge | Max | Min | Reason |
+|---|---|---|---|---|
+| `start`, `rst_n` | rising | 10 ns | 0 ns | driven by the tester |
+| `cmp` | falling | 10 ns | 0 ns | the latch decides at the falling edge that ends the hold |
+| `in_negative`, `sout`, `frame`, `done` | rising | 10 ns | 0 ns | read by the bench and the tester at the next rising edge |
+| `th_negative`, `th_upper` | falling (max), rising (min) | 10 ns | 0 ns | steady while the latch decides |
+| `ten` | falling (max), rising (min) | 2 ns | 0 ns | gates the latch clock while `clk` is low |
+
+The figures below come from one `signoff sim signoff/hokamp.toml seq_flow --corner tt` run on
+2026-12-25 of commit 056316e. The flow and both timing sessions took 53 s on two cores. Every rerun,
+one of them in a fresh clone, gave the same figures, and two runs in place wrote the same DEF.
+
+| Row | Specification | Figure | Worst path |
+|---|---|---|---|
+| Routing, DRC, antenna and unrouted-net violations | 0 | 0 | |
+| Worst setup slack, slow corner | ≥ 0 ns | 14.113 ns | `th_negative` register to its port, against the falling edge |
+| Worst hold slack, fast corner | ≥ 0 ns | 0.126 ns | `state` register to `state` register |
+
+The routed sequencer has 75 cells with 1457 um² of cell area in a 100.3 um square die, most of
+which is the margin taken by the core power ring.
+
+| Cells | Count | Area |
+|---|---|---|
+| flip-flops (`sg13g2_dfrbpq_1`) | 19 | 930.8 um² |
+| logic gates | 35 | 348.4 um² |
+| clock tree | 6 | 50.8 um² |
+| port buffers and hold delays | 15 | 127.0 um² |
+
+The flow's own KLayout deck (`sg13g2_minimal`, its `drc` target), run once outside the script,
+reports only the 15 density rules of Activ, GatPoly and Metal1 to TopMetal2, which hold
+over a whole chip and not over a block this small.
+
+![routed sequencer](sequencer_layout.png)
 
 ## Area
 
-<!-- area -->
+The drawn cells give their own outlines. The other blocks are estimated from their devices by
+`measure/area.py` (`make area`): each device's footprint (gate with contacted diffusion, resistor
+with its heads, MIM capacitor with its enclosure) is scaled by a factor for devices and one for
+capacitors, fitted by least squares to the two drawn cells, and kit standard cells count their LEF
+area at 70% row utilisation. The fitted factors are 5.68 for devices and 2.97 for capacitors, so an
+undrawn block is estimated as loosely as the drawn ota and cmfb are packed. Wiring between the blocks
+and the pin ring are not in the total.
+
+| Cell | Instances | Area each (um²) | Source |
+|---|---|---|---|
+| `ota` | 1 | 16125 | drawn |
+| `cmfb` | 1 | 1204 | drawn |
+| `bias` | 1 | 6608 | estimated |
+| `sampler` | 1 | 4779 | estimated |
+| `latch` | 1 | 4674 | estimated |
+| `bootstrap` | 4 | 930 | estimated |
+| `clkgen` | 1 | 417 | estimated |
+| blocks of the macro | | 37529 | |
+
+The latch's two 1 pF threshold filter capacitors take most of its area. The routed test sequencer
+is a separate block of 10060 um² (a 100.3 um square, of which 1457 um² are cells), given under
+Sequencer logic.
 
 ## Conditions
 
