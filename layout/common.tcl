@@ -154,9 +154,9 @@ proc pitch_of {w l} {
 proc mos {name type x y w l nf dir gate_channel sd_channel nets} {
     set sign [expr {$dir eq "up" ? 1 : -1}]
     set narrow [expr {$w < 0.3}]
-    # the generator's contact on a short gate sits too close to the drain and source metal, so
-    # short single gates are drawn out to a contact of their own
-    set own_contact [expr {$l < 0.2 && $nf == 1}]
+    # the generator's contact on a short or narrow gate sits too close to the drain and source
+    # metal, so such single gates are drawn out to a contact of their own
+    set own_contact [expr {$nf == 1 && ($l < 0.2 || ($w <= 0.3 && $l <= 0.5))}]
     place $name $type $x $y w $w l $l nf $nf topc [expr {$dir eq "up" && !$own_contact}] \
         botc [expr {$dir ne "up" && !$own_contact}] \
         conn_gates [expr {!$narrow}] viagate 0 viasrc 0 viadrn 0 polycov [expr {$narrow && $l > 1 ? 40 : 100}]

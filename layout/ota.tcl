@@ -41,9 +41,9 @@ foreach bit $bits x $bit_x {
     lappend switch_p [list mos MS15p_$bit sg13_lv_pmos $left 0.3 0.13 1 [list d g15_$bit s tie_p g trim$bit]]
     lappend switch_p [list mos MI${bit}p sg13_lv_pmos $x 0.6 0.13 1 [list d trimb$bit s tie_p g trim$bit]]
     lappend switch_p [list mos MS16p_$bit sg13_lv_pmos $right 0.3 0.13 1 [list d g16_$bit s tie_p g trimb$bit]]
-    lappend switch_n [list mos MS15n_$bit sg13_lv_nmos $left 0.3 0.13 1 [list d g15_$bit s vrep g trim$bit]]
+    lappend switch_n [list mos MS15n_$bit sg13_lv_nmos $left 0.3 0.5 1 [list d g15_$bit s vrep g trim$bit]]
     lappend switch_n [list mos MI${bit}n sg13_lv_nmos $x 0.3 0.13 1 [list d trimb$bit s tie_n g trim$bit]]
-    lappend switch_n [list mos MS16n_$bit sg13_lv_nmos $right 0.3 0.13 1 [list d g16_$bit s vrep g trimb$bit]]
+    lappend switch_n [list mos MS16n_$bit sg13_lv_nmos $right 0.3 0.5 1 [list d g16_$bit s vrep g trimb$bit]]
 }
 channel trims [list [lmap bit $bits {set _ trim$bit}] [lmap bit $bits {set _ trimb$bit}]]
 row p up trims switch $switch_p
