@@ -51,13 +51,13 @@ for bit in range(7):
     device("pmos", f"MT15_{bit}", x, 900, {"s": "vdd", "g": f"g15_{bit}", "d": "a"}, note, **size)
     device("pmos", f"MT16_{bit}", x, 1100, {"s": "vdd", "g": f"g16_{bit}", "d": "b"}, **size)
     switch = dict(w="0.3u", l="0.13u")
-    relay = dict(w="0.3u", l="0.5u")
+    vrep_switch = dict(w="0.3u", l="0.5u")
     device("nmos", f"MS15n_{bit}", x, 1300, {"d": f"g15_{bit}", "g": f"trim{bit}", "s": "vrep"},
            "l=0.5u for the low vt: 76k at vrep 0.56 v, ss_cold, where 0.13u gives 2.5M" if bit == 0 else "",
-           **relay)
+           **vrep_switch)
     device("pmos", f"MS15p_{bit}", x, 1500, {"s": "vdd", "g": f"trim{bit}", "d": f"g15_{bit}"},
            "static switches, minimum size" if bit == 0 else "", **switch)
-    device("nmos", f"MS16n_{bit}", x, 1700, {"d": f"g16_{bit}", "g": f"trimb{bit}", "s": "vrep"}, **relay)
+    device("nmos", f"MS16n_{bit}", x, 1700, {"d": f"g16_{bit}", "g": f"trimb{bit}", "s": "vrep"}, **vrep_switch)
     device("pmos", f"MS16p_{bit}", x, 1900, {"s": "vdd", "g": f"trimb{bit}", "d": f"g16_{bit}"}, **switch)
     device("nmos", f"MI{bit}n", x, 2100, {"d": f"trimb{bit}", "g": f"trim{bit}", "s": "vss"}, **switch)
     device("pmos", f"MI{bit}p", x, 2300, {"s": "vdd", "g": f"trim{bit}", "d": f"trimb{bit}"}, w="0.6u", l="0.13u")

@@ -407,6 +407,15 @@ gates showed that the replica gates of the M16 side, which code 64 ties to `vrep
 250 mV while `vrep` falls from 1 V to 0.54 V after the supply ramp: g16_0 is still at 0.644 V against
 0.561 V at 895 ns. Their NMOS switches (0.3u/0.13u) pass `vrep` with their gates at 1.08 V, which
 leaves them barely on at ss_cold, so the replicas on that side stay partly off and unbalance the
-pair. The model has no term for it, so it agrees within 1.57 mV at ss_cold against 0.27 to 0.28 mV
-at the other corners. A PMOS device beside each of these NMOS switches might let the gates follow
-`vrep` from above, but that change lies in the ota and was not tried.
+pair. The model has no term for it, so it agreed within 1.57 mV at ss_cold against 0.27 to 0.28 mV
+at the other corners. The same drift set the SFDR of the extracted circuit at ss_cold: the 128 held
+values of the sfdr bench ramp by -0.089 mV/us under the sine (0.008 mV/us on the schematic), and
+the spectrum showed bins 1 to 6 at -65.6 to -69.9 dB, with HD2 at -79.7 and HD3 at -86.4 dBc.
+
+At 0.56 V of source and 1.08 V of gate, ss_cold, the 0.3u/0.13u switch passes 2.5 MOhm and a
+0.3u/0.5u one 76 kOhm, because the reverse short-channel effect lowers the threshold of the longer
+gate (a dc run of the two devices). The switches that pass `vrep` (MS15n, MS16n) are now 0.3u/0.5u,
+and the layout script draws such narrow single gates out to a contact of their own, since the
+generator's contact broke M1.b beside them. With the change the model agrees within 0.27 mV at
+ss_cold and the step error there falls from 0.082% to 0.055% (model and step benches, extracted ota,
+`signoff sim` at ss_cold). On the schematic the sfdr bench at ss_cold went from 86.8 to 90.8 dB.
