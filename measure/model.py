@@ -10,7 +10,7 @@ import numpy
 from measure.common import MeasureError, Parser, number, read_waveform, report, split_list
 from measure.sfdr import analyse
 from measure.step import crossing, steepest_slope
-from measure.trim import spice_environment, spice_errors
+from measure.trim import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -266,24 +266,6 @@ def run(command, log, cwd):
     return done.stdout
 
 
-def spice(deck, text):
-    deck.write_text(text)
-    log = deck.with_suffix(".log")
-    environment = spice_environment(deck.parent)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                              capture_output=True, text=True, errors="replace")
-    except FileNotFoundError:
-        raise MeasureError("ngspice is not on the PATH") from None
-    log.write_text(done.stdout + done.stderr)
-    errors = spice_errors(done.stdout + "\n" + done.stderr)
-    if errors:
-        raise MeasureError(f"ngspice printed: {errors[0]} (see {log})")
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with code {done.returncode} (see {log})")
-    return done.stdout
-
-
 def icarus(folder, name, top, sources, parameters):
     binary = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", top]
@@ -332,7 +314,7 @@ def measure(argv):
     compared = [number(text, "argument --edges") for text in split_list(options.edges)]
 
     # ota: gain, unity-gain frequency, common-mode gain, static transfer
-    log = spice(folder / "model_ota.sp", fill(BENCHES / "model_ota.sp", header, netlist))
+    log = run_deck(folder / "model_ota.sp", fill(BENCHES / "model_ota.sp", header, netlist))
     ota = echoed(log, "ota", ("gain_db", "ugf_hz"))
     acd = echoed(log, "common", ("acd",))["acd"]
     transfer = read_waveform(folder / "transfer.dat", minimum_rows=5)
@@ -340,12 +322,12 @@ def measure(argv):
     input_offset, cubic = transfer_terms(transfer.column("vout"), transfer.column("vid"), a0)
 
     # slew into the hold load
-    spice(folder / "model_slew.sp", fill(BENCHES / "model_slew.sp", header, netlist))
+    run_deck(folder / "model_slew.sp", fill(BENCHES / "model_slew.sp", header, netlist))
     rise = edge_slew(read_waveform(folder / "slew_rise.dat"), "vdiff", 1)
     fall = edge_slew(read_waveform(folder / "slew_fall.dat"), "vdiff", -1)
 
     # hold loop: beta and the top-plate discharge
-    log = spice(folder / "model_beta.sp", fill(BENCHES / "model_beta.sp", header, netlist))
+    log = run_deck(folder / "model_beta.sp", fill(BENCHES / "model_beta.sp", header, netlist))
     loop = echoed(log, "loop", ("frequency_hz", "ratio_re", "ratio_im"))
     beta, leak_s = loop_terms(complex(loop["ratio_re"], loop["ratio_im"]), loop["frequency_hz"])
 
@@ -360,7 +342,7 @@ def measure(argv):
     for edge in compared:
         if not any(abs(edge - rise) < 1e-12 for rise in edges):
             raise MeasureError(f"the step deck has no hold edge at {edge:g} s")
-    spice(folder / "model_step.sp", with_cells(step_deck, header, netlist))
+    run_deck(folder / "model_step.sp", with_cells(step_deck, header, netlist))
     record = read_waveform(folder / "step.dat")
     transistors = held_values(record, "vdiff", edges)
 

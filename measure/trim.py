@@ -130,8 +130,9 @@ def spice_environment(folder):
     return environment
 
 
-def simulate(template, deck, header, netlist, codes):
-    deck.write_text(fill_template(template, header, netlist, codes))
+def run_deck(deck, text):
+    """Write a deck, run ngspice on it in its folder and return what it printed."""
+    deck.write_text(text)
     environment = spice_environment(deck.parent)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
@@ -145,8 +146,14 @@ def simulate(template, deck, header, netlist, codes):
         raise MeasureError(f"ngspice printed: {errors[0]} (see {log})")
     if done.returncode != 0:
         raise MeasureError(f"ngspice exited with code {done.returncode} (see {log})")
+    return done.stdout
+
+
+def simulate(template, deck, header, netlist, codes):
+    printed = run_deck(deck, fill_template(template, header, netlist, codes))
+    log = deck.with_suffix(".log")
     try:
-        return parse_sweep(done.stdout, codes)
+        return parse_sweep(printed, codes)
     except MeasureError as error:
         raise MeasureError(f"{error} (see {log})") from None
 
