@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only the specification and
 the plan and who tried to break it with worked cases. A second reading of the plan and the
 specification followed with three more cases (R10 to R12). A review of the landed schematic then
-measured five more (R13 to R17), and their fixes brought two further cases (R18 and R19). Every
-case below was accepted. None of them eased a requirement.
+measured five more (R13 to R17), and their fixes brought two further cases (R18 and R19). The
+model, the test mode and their benches brought the last two (R20 and R21). Every case below was
+accepted. None of them eased a requirement.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +148,19 @@ case below was accepted. None of them eased a requirement.
      - Every whole-circuit bench ramps its supply from zero in 50 ns (``startup`` in its settled
        run), which finds the operating point at every corner and crossing by one method.
      - ``make crossings`` (``hold`` at every crossing)
+   * - R20
+     - At ss_cold the trim switches that pass vrep (0.3u/0.13u) conduct 2.5 MOhm at 0.56 V, so the
+       replica gates lag vrep for microseconds after the supply ramp. The held output drifted by
+       -0.089 mV/us over the sfdr record (65.6 dB, extracted), and the model disagreed by 1.57 mV.
+     - degrades sfdr and the model agreement at ss_cold
+     - The switches are 0.3u/0.5u, whose lower threshold gives 76 kOhm. 90.2 dB and 0.27 mV at
+       ss_cold, extracted.
+     - ``sfdr`` and ``model`` at ss_cold
+   * - R21
+     - Thresholds centred on vocm, or on the output common mode averaged over a whole period, sit
+       4 to 14 mV from the held common mode. The latch trip point moves by about 1.9 mV per mV of
+       that difference, so by up to 27 mV against the 40 mV window.
+     - test mode could pass or fail a good part
+     - The testmode bench centres the thresholds on the output common mode taken in the last 5 ns
+       of each hold. It prints that difference at each reading (``cm_offset1_mv`` and the others).
+     - ``testmode`` at every corner
