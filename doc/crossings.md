@@ -60,7 +60,9 @@ and the drawn ota and cmfb), from 11:14 to 11:50 UTC on 2026-12-25. The ota and 
 simulated extracted, with the fingers of the ota joined into the schematic's devices, and the bias,
 bootstrap, clkgen, latch and sampler on the schematic with estimated wire loads. The table keeps the
 figures that have a row or a design budget, and `build/crossings/table.md` holds all of them. The
-run took 37 minutes with two runs at a time, while the sign-off run shared the machine.
+run took 37 minutes with two runs at a time, while the sign-off run shared the machine. It was not
+repeated after the trim switches that pass `vrep` were lengthened to 0.5 um, and the stress bench
+has since been folded into the step deck.
 
 | Bench | Figure | Limit | sf_low_cold | sf_low_hot | fs_low_cold | fs_low_hot | ss_cold_bcs | ff_hot_wcs | ff_low_hot |
 |---|---|---|---|---|---|---|---|---|---|

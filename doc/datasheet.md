@@ -283,12 +283,12 @@ and the pin ring are not in the total.
 |---|---|---|---|
 | `ota` | 1 | 16125 | drawn |
 | `cmfb` | 1 | 1204 | drawn |
-| `bias` | 1 | 6608 | estimated |
+| `bias` | 1 | 6605 | estimated |
 | `sampler` | 1 | 4779 | estimated |
-| `latch` | 1 | 4674 | estimated |
+| `latch` | 1 | 4673 | estimated |
 | `bootstrap` | 4 | 930 | estimated |
 | `clkgen` | 1 | 417 | estimated |
-| blocks of the macro | | 37529 | |
+| blocks of the macro | | 37525 | |
 
 The latch's two 1 pF threshold filter capacitors take most of its area. The routed test sequencer
 is a separate block of 10060 um² (a 100.3 um square, of which 1457 um² are cells), given under

@@ -419,3 +419,16 @@ and the layout script draws such narrow single gates out to a contact of their o
 generator's contact broke M1.b beside them. With the change the model agrees within 0.27 mV at
 ss_cold and the step error there falls from 0.082% to 0.055% (model and step benches, extracted ota,
 `signoff sim` at ss_cold). On the schematic the sfdr bench at ss_cold went from 86.8 to 90.8 dB.
+
+## CI time over 30 minutes, and KLU on the transients only
+
+With the model, the test mode and the second circuit fault in, `bash .ci/run` took 39 min on 8
+cores (commit 3784a91): 28 min of spec, in which each sfdr run took 18 min, and 10 min of faults,
+of which the S1e fault's four model runs took most. The bootstrap stress, which had its own run of
+the step sequence, was first folded into the step deck, and the start-up record was cut from 7 us to
+5.5 us, still past the 5 us limit. ngspice's KLU solver then ran the hold deck in 87 s against 158 s
+with Sparse 1.3, with every held sample the same to six digits (tt, ota extracted). With KLU set
+for every bench, though, `loop_ac` read 46.2 degrees of phase margin and 3.5 dB of loop gain at
+1 kHz against 65.7 degrees and 0.35 dB, and `ota_ac` 50.05 dB against 50.55 dB, so KLU is set by
+`.options klu` in the transient decks (hold, step, sfdr, startup, testmode) and nowhere else. The
+ac decks, `.noise` and the model's parameter decks keep Sparse 1.3.

@@ -3,7 +3,11 @@
 The kit's mismatch models draw each device instance on its own, and `signoff` gives every sample a
 fixed seed, so these runs repeat exactly. CI runs the CMRR row over 30 samples at tt. The runs below
 are made outside CI by `make mismatch`, on the schematic netlists with estimated wire loads, because
-an extracted whole-circuit transient takes about half an hour a sample.
+an extracted whole-circuit transient takes about half an hour a sample. Both runs below were made before the trim
+switches that pass `vrep` were lengthened to 0.5 um and were not repeated. Those switches are static,
+but at ss_cold the shorter ones let the replica gates drift after start-up (design notes, Ota offset
+drifting at ss_cold). The drift was measured at ss_cold only, at 0.008 mV/us on the schematic, and
+these runs are at tt on the schematic.
 
 ## Untrimmed offset
 
