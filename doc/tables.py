@@ -94,7 +94,7 @@ def shown(value):
         return f"{value:.1f}"
     if abs(value) >= 10:
         return f"{value:.2f}"
-    return f"{value:.3g}"
+    return f"{value:.4g}"
 
 
 def spec_rows(configuration):

@@ -74,26 +74,73 @@ spacing beside wide metal.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` (that is, `make test`) of commit @COMMIT@ in a
-fresh clone with an empty HOME, on 2026-12-25, which ended `@VERDICT@` in @MINUTES@ on 8 cores. The
+Every figure below comes from one `bash .ci/run` (that is, `make test`) of commit af4137a in a
+fresh clone with an empty HOME, on 2026-12-25, which ended `SIGNOFF PASS` in 23 min 16 s on 8 cores. The
 ota and the cmfb are simulated as drawn and extracted (capacitance only, the ota's fingers joined into
 the schematic's devices), and the bias, bootstrap, sampler, clkgen and latch on their schematics with
 estimated wire loads. The model rows compare the real-number model with that same netlist. The
 logic rows come from Icarus and from the sequencer's OpenROAD flow, which times its own slow and fast
 corners. The table is written by `doc/tables.py` from the run's `spec/values.csv` and `spec/table.md`,
-so a row whose bench is not built would read as not measured.
+and rows with one value hold at tt alone.
 
 <!-- begin rows: written by doc/tables.py from a sign-off run -->
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Status |
+|---|---|---|---|---|---|---|---|
+| Differential DC gain, OTA with booster and CMFB, 1 pF per output | at least 45 | 50.55 | 48.20 | 53.49 | 52.46 | dB | met |
+| Unity-gain frequency, 1 pF per output | at least 120 | 216.2 | 170.5 | 223.5 | 267.4 | MHz | met |
+| Phase margin of the differential hold loop | at least 60 | 65.66 | 67.97 | 62.07 | 63.63 | deg | met |
+| Phase margin of the common-mode feedback loop | at least 45 | 90.85 | 91.13 | 91.18 | 90.92 | deg | met |
+| DC CMRR, worst of 30 mismatch samples | at least 50 | 61.916 (tt sample 8) |  |  |  | dB | met |
+| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 61.916 (tt sample 8) |  |  |  | dB | met (stretch) |
+| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.9709 | -0.971 | -0.9729 | -0.9696 | V/V | met |
+| Replica transconductor gm over input-pair gm | at least 0.9, at most 1.1 | 1.038 | 1.032 | 1.036 | 1.049 | ratio | met |
+| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 295.9 | 247.1 | 367.4 | 349.1 | V/us | met |
+| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 294.5 | 245.8 | 364.1 | 347.5 | V/us | met |
+| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03173 | 0.04653 | 0.05499 | 0.02567 | % | met |
+| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 91.32 | 81.62 | 90.16 | 93.85 | dB | met |
+| Supply power at 1.2 V, booster, CMFB, bias, clocks and latch included | at most 1.2 | 0.9383 |  |  |  | mW | met |
+| Held output against the sampled input, whole circuit, typical corner | at most 8 | 2.058 |  |  |  | mV | met |
+| Held output against the sampled input, whole circuit | at most 8 | 2.058 | 2.462 | 1.382 | 1.843 | mV | met |
+| Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.397 | 1.397 | us | met |
+| Pass word of the co-simulated test sequence, both full-scale steps | at least 3, at most 3 | 3 | 3 | 3 | 3 | code | met |
+| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.2986 | 0.3172 | 0.2717 | 0.2818 | mV | met |
+| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  | 81.98 | 94.38 |  | dB | met (stretch) |
+| Failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  | count | met |
+| Unknown outputs of the sequencer after reset in Icarus | at most 0 | 0 |  |  |  | count | met |
+| Routing and DRC violations of the sequencer's OpenROAD flow | at most 0 | 0 |  |  |  | count | met |
+| Worst setup slack of the sequencer at the slow corner, 5% derate | at least 0 | 14.11 |  |  |  | ns | met |
+| Worst hold slack of the sequencer at the fast corner, 5% derate | at least 0 | 0.1258 |  |  |  | ns | met |
+| Worst drain-source voltage of any bootstrap device over the step sequence | at most 1.5 | 1.256 | 1.145 | 1.162 | 1.369 | V | met |
 <!-- end rows -->
 
-@RESULTS_TEXT@
+Every binding row is met at every corner with the core extracted, and so are both stretch rows: the
+trimmed CMRR by 1.9 dB, and the model's SFDR at the slow corners with 82.0 and 94.4 dB. Over the same
+30 samples the untrimmed CMRR runs from 24.7 to 53.3 dB (trim codes 31 to 93). Power counts the
+whole supply current with the test mode on, the 10 uA bench current and its mirror included. The
+slew rows read the differential output `outp - outn`, as is usual for a fully-differential
+amplifier, and the step bench also prints each output's own rates (`slew_outp_rise_vus` and the
+others). The step error at ss_cold (0.055%) stays above the design target of 0.05%, inside its
+0.1% row; the SFDR now meets its 66 dB target at every corner.
+
+The planted faults are caught, each in a copy of the project:
+
+| Fault | Caught by | Figure under the fault |
+|---|---|---|
+| M14 of the booster drawn with one unit (`tests/faults/one_unit_m14.patch`) | `booster_inversion` | -1.324 to -1.305 V/V at the four corners |
+| S1e of one side at half width (`tests/faults/s1e_half_width.patch`) | `model_agreement` | 6.1 to 9.1 mV at the four corners |
+| one column of the ota's array drawn as M15 in place of M16 (`tests/faults/ota_array_unit.patch`) | LVS of `signoff/ota.toml` | |
+| the sequencer's window sign switched one edge early (`tests/faults/window_sign_early.patch`) | `logic_bench` | 6 failures |
+
+`signoff/pending` is empty. The bench `noise` has no row, so the sign-off run does not run it, and
+its figures in the datasheet come from `signoff sim` runs of the same commit.
 
 Each drawn cell also passes its own configuration, with zero DRC errors in the kit's KLayout deck,
 an LVS match and C-only extraction.
 
 | Configuration | Row | tt | ss_hot | ff_cold | Area | Wiring |
 |---|---|---|---|---|---|---|
-@CELL_ROWS@
+| `signoff/ota.toml` | open-loop DC gain of the ota alone, ≥ 45 dB | 50.55 | 48.20 | 52.46 | 16125 um² | 1082 fF |
+| `signoff/cmfb.toml` | settled common-mode error, ≤ 10 mV | 4.19 | 2.76 | 7.27 | 1204 um² | 58 fF |
 
 The datasheet, `doc/datasheet.md`, gives the pins, the timing, the noise estimate, the offset over
 mismatch, the test mode, the model and the area.
@@ -120,7 +167,7 @@ the pending list in `signoff/pending`.
 | `make seq_reset` | the sequencer's reset test in Icarus |
 | `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |
 
-`bash .ci/run` installs what the tests use and runs `make test`. That run took 29 minutes on 8 cores.
+`bash .ci/run` installs what the tests use and runs `make test`. The run of commit af4137a took 23 min 16 s on 8 cores.
 
 ## Documents
 

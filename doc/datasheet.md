@@ -29,21 +29,56 @@ at the OTA's input common mode `vcmi`, and the outputs are shorted together. The
 open before the input switches, so the sampled charge does not depend on the signal. While `clk` is
 high, the bootstrapped output switches connect each Cs across the OTA, and the outputs settle to the
 sampled differential input. The output leaves reset at zero in every hold, so a held full-scale
-level is a 0.4 V step on each side within 20 ns.
+level is a 0.4 V differential step from zero, settled within 20 ns.
 
 The output common mode is set by a switched-capacitor CMFB to `vocm`. The booster senses the input
 common mode of the OTA through R3/R4 and cancels its current in the first stage, so the tail-less
-pair rejects it. The residue from mismatch is nulled once by the trim code, which a search over the
-128 codes finds for each part (`measure/trim.py`). The nominal code is 64.
+pair rejects it. The residue from mismatch is nulled once by the seven-bit trim code, which a search
+of the common-mode gain over the code finds for each part (`measure/trim.py`). The nominal code is
+64.
 
 The supply may ramp from zero with the clock running. The bias and the output common mode settle
 within the start-up time given below.
 
 ## Characteristics
 
-<!-- figures: the run that wrote these tables -->
+The tables of this section and of the test mode and the model are written by `doc/tables.py` from
+one `bash .ci/run` (that is, `make test`) of commit af4137a in a fresh clone with an empty HOME, on
+2026-12-25, which ended `SIGNOFF PASS`. In that run the ota and the cmfb are simulated as drawn and
+extracted (capacitance only), and the bias, bootstrap, sampler, clkgen and latch on their schematics
+with estimated wire loads. The model rows compare the real-number model with that netlist, and the
+logic rows come from Icarus and from the sequencer's flow, which times its own slow and fast
+corners. A row with one value holds at tt alone, and the CMRR rows give the worst of 30 fixed-seed
+mismatch samples.
 
 <!-- begin rows: written by doc/tables.py from a sign-off run -->
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Status |
+|---|---|---|---|---|---|---|---|
+| Differential DC gain, OTA with booster and CMFB, 1 pF per output | at least 45 | 50.55 | 48.20 | 53.49 | 52.46 | dB | met |
+| Unity-gain frequency, 1 pF per output | at least 120 | 216.2 | 170.5 | 223.5 | 267.4 | MHz | met |
+| Phase margin of the differential hold loop | at least 60 | 65.66 | 67.97 | 62.07 | 63.63 | deg | met |
+| Phase margin of the common-mode feedback loop | at least 45 | 90.85 | 91.13 | 91.18 | 90.92 | deg | met |
+| DC CMRR, worst of 30 mismatch samples | at least 50 | 61.916 (tt sample 8) |  |  |  | dB | met |
+| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 61.916 (tt sample 8) |  |  |  | dB | met (stretch) |
+| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.9709 | -0.971 | -0.9729 | -0.9696 | V/V | met |
+| Replica transconductor gm over input-pair gm | at least 0.9, at most 1.1 | 1.038 | 1.032 | 1.036 | 1.049 | ratio | met |
+| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 295.9 | 247.1 | 367.4 | 349.1 | V/us | met |
+| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 294.5 | 245.8 | 364.1 | 347.5 | V/us | met |
+| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03173 | 0.04653 | 0.05499 | 0.02567 | % | met |
+| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 91.32 | 81.62 | 90.16 | 93.85 | dB | met |
+| Supply power at 1.2 V, booster, CMFB, bias, clocks and latch included | at most 1.2 | 0.9383 |  |  |  | mW | met |
+| Held output against the sampled input, whole circuit, typical corner | at most 8 | 2.058 |  |  |  | mV | met |
+| Held output against the sampled input, whole circuit | at most 8 | 2.058 | 2.462 | 1.382 | 1.843 | mV | met |
+| Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.397 | 1.397 | us | met |
+| Pass word of the co-simulated test sequence, both full-scale steps | at least 3, at most 3 | 3 | 3 | 3 | 3 | code | met |
+| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.2986 | 0.3172 | 0.2717 | 0.2818 | mV | met |
+| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  | 81.98 | 94.38 |  | dB | met (stretch) |
+| Failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  | count | met |
+| Unknown outputs of the sequencer after reset in Icarus | at most 0 | 0 |  |  |  | count | met |
+| Routing and DRC violations of the sequencer's OpenROAD flow | at most 0 | 0 |  |  |  | count | met |
+| Worst setup slack of the sequencer at the slow corner, 5% derate | at least 0 | 14.11 |  |  |  | ns | met |
+| Worst hold slack of the sequencer at the fast corner, 5% derate | at least 0 | 0.1258 |  |  |  | ns | met |
+| Worst drain-source voltage of any bootstrap device over the step sequence | at most 1.5 | 1.256 | 1.145 | 1.162 | 1.369 | V | met |
 <!-- end rows -->
 
 ### Noise
@@ -56,21 +91,38 @@ run opens the loop through R3/R4, with a time constant of about 90 us that a 25 
 so flicker noise below 1 MHz is left out. The sampled charge adds 2kT/Cs with Cs = 1 pF (`ktc_uv`),
 and the two add in power (`total_uv`). All figures are rms and differential.
 
-<!-- begin noise: written by doc/tables.py from a sign-off run -->
-<!-- end noise -->
+The bench has no row, so `signoff run` does not run it. The figures below are from
+`signoff sim signoff/hokamp.toml noise --corner C` on commit af4137a, with the ota and the cmfb
+extracted and the other blocks on their schematics.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| OTA in hold, 1 MHz to 10 GHz (`hold_uv`) | 349.5 uV | 360.9 uV | 313.7 uV | 340.2 uV |
+| sampled 2kT/Cs (`ktc_uv`) | 91.0 uV | 99.4 uV | 83.6 uV | 83.6 uV |
+| total (`total_uv`) | 361.1 uV | 374.3 uV | 324.6 uV | 350.4 uV |
+| SNR for a full-scale sine (0.283 V rms) | 57.9 dB | 57.6 dB | 58.8 dB | 58.1 dB |
+
+The OTA in hold dominates, and the total lies above the 200 to 280 uV that the plan budgeted. The
+split of the OTA's noise among its devices was not examined.
 
 ### Offset and CMRR over mismatch
 
 The offset is not trimmed. Over 30 fixed-seed mismatch samples at tt on the schematic netlists, with
 the trim at code 64, the held differential offset has a mean of 3.90 mV and a sigma of 5.10 mV, and
-its worst sample is 14.13 mV (sample 21). The run and its method are in `doc/mismatch.md`.
+its worst sample is 14.13 mV (sample 21). That run was made on commit 04d8c1b, before the trim
+switches that pass `vrep` were lengthened, and was not repeated. Its method is in `doc/mismatch.md`.
 
 The CMRR row is the worst of 30 samples after the trim search. The untrimmed CMRR of the same
-samples, at code 64, is plotted beside it.
+samples, at code 64, is plotted beside it, from the sign-off run named above; it runs from 24.7 to
+53.3 dB, and the trim codes found run from 31 to 93.
 
 ![CMRR over the mismatch samples](cmrr_samples.png)
 
 ### Step response
+
+The differential output of the step bench's first stretched hold at each corner, and its error
+against the line that the bench fits between 200 and 300 ns after the hold edge (the band is the
+0.1% row), from the sign-off run named above.
 
 ![step response](step_response.png)
 
@@ -143,6 +195,15 @@ held differential output (`held1_mv` to `held4_mv`) of the four readings in the 
 above:
 
 <!-- begin testmode: written by doc/tables.py from a sign-off run -->
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `pass_word` | 3 | 3 | 3 | 3 |
+| `held1_mv` | 397.7 | 397.3 | 398.5 | 397.9 |
+| `held2_mv` | 397.7 | 397.3 | 398.5 | 397.9 |
+| `held3_mv` | -397.8 | -397.3 | -398.8 | -398.1 |
+| `held4_mv` | -398.0 | -397.5 | -398.9 | -398.2 |
+| `cm_offset1_mv` | -0.3111 | -0.4972 | -0.7578 | -0.2233 |
+| `cm_offset4_mv` | -0.1214 | -0.2341 | -0.4271 | -0.08595 |
 <!-- end testmode -->
 
 
@@ -185,9 +246,10 @@ its two testbenches in Icarus and lints it with Verilator.
 The command bench `model` makes every parameter at its corner, runs the deck of the `step` bench
 (`benches/step.sp`) on the same netlists, and runs the model on the hold sequence of that deck, with
 each held sample read 22 ns after its hold edge. `agree_mv` is the worst difference between the model
-and the transistors over the held samples that the `step` bench reads (the two stretched holds at
-825 ns and 1170 ns). The sixteen periods before them warm up the CMFB from its preset, which the model
-does not carry, so they are listed in `model_step.txt` of the run folder and not compared. The bench
+and the transistors over every hold from 525 ns on: the last six of the sixteen warm-up periods and
+the two stretched holds at 825 ns and 1170 ns that the `step` bench reads. The ten holds before
+525 ns fall in the supply ramp and the settling of the CMFB from its preset, which the model does not
+carry, so they are listed in `model_step.txt` of the run folder and not compared. The bench
 then runs the model for 4096 samples of 0.8 Vppd at 20 MS/s with 223 cycles (1.0889 MHz) and prints
 the SFDR of its held values, and it sweeps SCALE and OFFSET_V through the two full-scale steps of the
 test mode against the latch window of 0.36 V to 0.44 V (`testmode_sweep.txt`). The pass edges are
@@ -197,16 +259,32 @@ The figures below are model against extracted layout, from the sign-off run name
 Characteristics: the ota and the cmfb are extracted (capacitance only) and the other blocks are
 schematics.
 
+![model spectrum at ss_cold](model_spectrum.png)
+
 <!-- begin model: written by doc/tables.py from a sign-off run -->
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `agree_mv` | 0.2986 | 0.3172 | 0.2717 | 0.2818 |
+| `sfdr_db` | 91.82 | 81.98 | 94.38 | 95.44 |
+| `gain_db` | 50.55 | 48.20 | 53.49 | 52.46 |
+| `gbw_mhz` | 216.2 | 170.5 | 223.5 | 267.4 |
+| `slew_vus` | 315.0 | 246.9 | 344.5 | 384.8 |
+| `acm` | 0.000918 | 0.0007411 | 0.00083 | 0.001229 |
+| `beta` | 0.7813 | 0.8006 | 0.7953 | 0.7591 |
+| `leak_ns` | 491.7 | 600.6 | 590.1 | 396.2 |
+| `offset_mv` | -0.06916 | -0.05738 | -0.05273 | -0.0961 |
+| `cubic` | 0.0004632 | 0.001504 | 0.0003619 | 0.0003022 |
+| `pass_scale_min` | 0.905 | 0.906 | 0.904 | 0.905 |
+| `pass_scale_max` | 1.105 | 1.107 | 1.104 | 1.105 |
+| `pass_offset_min_mv` | -37.50 | -37.00 | -38.00 | -38.00 |
+| `pass_offset_max_mv` | 37.50 | 37.00 | 38.00 | 38.00 |
 <!-- end model -->
 
-The SFDR of the model is within 1.5 dB of the 128-point `sfdr` bench on the transistors at tt, ss_hot
-and ff_cold. At ss_cold the held samples of the transistors carry an offset of about 1.1 mV that the
-model does not, which is most of the 1.57 mV there. It comes from the balance trim, whose replica
-gates follow `vrep` only slowly after start-up at ss_cold (design notes, Ota offset drifting at
-ss_cold). The transistors give 65.6 dB of SFDR at ss_cold against 94.4 dB on the model, and whether
-the same drift sets that spur was not checked.
-
+The SFDR of the model lies within 2 dB of the 128-point `sfdr` bench on the transistors at tt,
+ss_hot and ff_cold, and 4 dB above it at ss_cold (94.4 against 90.2 dB). The model also showed where the circuit was wrong: before the trim
+switches that pass `vrep` were lengthened, the held samples at ss_cold drifted by about 1.1 mV over
+the first microsecond, and the model disagreed there by 1.57 mV (design notes, Ota offset drifting at
+ss_cold).
 
 ## Sequencer logic
 
@@ -245,7 +323,8 @@ The clock is 20 MHz on `clk`. Port delays count from the clock edge at the `clk`
 
 The figures below come from one `signoff sim signoff/hokamp.toml seq_flow --corner tt` run on
 2026-12-25 of commit 056316e. The flow and both timing sessions took 53 s on two cores. Every rerun,
-one of them in a fresh clone, gave the same figures, and two runs in place wrote the same DEF.
+one of them in a fresh clone, gave the same figures, and two runs in place wrote the same DEF. The
+sign-off run of commit af4137a, whose rows are under Characteristics, gave the same three figures.
 
 | Row | Specification | Figure | Worst path |
 |---|---|---|---|
@@ -293,6 +372,10 @@ and the pin ring are not in the total.
 The latch's two 1 pF threshold filter capacitors take most of its area. The routed test sequencer
 is a separate block of 10060 um² (a 100.3 um square, of which 1457 um² are cells), given under
 Sequencer logic.
+
+![ota layout](ota_layout.png)
+
+![cmfb layout](cmfb_layout.png)
 
 ## Conditions
 
