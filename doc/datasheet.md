@@ -102,7 +102,7 @@ extracted and the other blocks on their schematics.
 | total (`total_uv`) | 361.1 uV | 374.3 uV | 324.6 uV | 350.4 uV |
 | SNR for a full-scale sine (0.283 V rms) | 57.9 dB | 57.6 dB | 58.8 dB | 58.1 dB |
 
-The OTA in hold dominates, and the total lies above the 200 to 280 uV that the plan budgeted. The
+The OTA in hold dominates, and the total lies above the design budget of 200 to 280 uV. The
 split of the OTA's noise among its devices was not examined.
 
 ### Offset and CMRR over mismatch
