@@ -246,9 +246,9 @@ its two testbenches in Icarus and lints it with Verilator.
 The command bench `model` makes every parameter at its corner, runs the deck of the `step` bench
 (`benches/step.sp`) on the same netlists, and runs the model on the hold sequence of that deck, with
 each held sample read 22 ns after its hold edge. `agree_mv` is the worst difference between the model
-and the transistors over every hold from 525 ns on: the last six of the sixteen warm-up periods and
-the two stretched holds at 825 ns and 1170 ns that the `step` bench reads. The ten holds before
-525 ns fall in the supply ramp and the settling of the CMFB from its preset, which the model does not
+and the transistors over every hold from 225 ns on: the last twelve of the sixteen warm-up periods
+and the two stretched holds at 825 ns and 1170 ns that the `step` bench reads. The four holds before
+225 ns fall in the supply ramp and the settling of the CMFB from its preset, which the model does not
 carry, so they are listed in `model_step.txt` of the run folder and not compared. The bench
 then runs the model for 4096 samples of 0.8 Vppd at 20 MS/s with 223 cycles (1.0889 MHz) and prints
 the SFDR of its held values, and it sweeps SCALE and OFFSET_V through the two full-scale steps of the
