@@ -74,8 +74,8 @@ spacing beside wide metal.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` (that is, `make test`) of commit af4137a in a
-fresh clone with an empty HOME, on 2026-12-25, which ended `SIGNOFF PASS` in 23 min 16 s on 8 cores. The
+Every figure below comes from one `bash .ci/run` (that is, `make test`) of commit d5d658d in a
+fresh clone with an empty HOME, on 2026-12-25, which ended `SIGNOFF PASS` in 22 min 3 s on 8 cores. The
 ota and the cmfb are simulated as drawn and extracted (capacitance only, the ota's fingers joined into
 the schematic's devices), and the bias, bootstrap, sampler, clkgen and latch on their schematics with
 estimated wire loads. The model rows compare the real-number model with that same netlist. The
@@ -103,7 +103,7 @@ and rows with one value hold at tt alone.
 | Held output against the sampled input, whole circuit | at most 8 | 2.058 | 2.462 | 1.382 | 1.843 | mV | met |
 | Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.397 | 1.397 | us | met |
 | Pass word of the co-simulated test sequence, both full-scale steps | at least 3, at most 3 | 3 | 3 | 3 | 3 | code | met |
-| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.2986 | 0.3172 | 0.2717 | 0.2818 | mV | met |
+| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.3892 | 0.3395 | 0.2981 | 0.6006 | mV | met |
 | SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  | 81.98 | 94.38 |  | dB | met (stretch) |
 | Failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  | count | met |
 | Unknown outputs of the sequencer after reset in Icarus | at most 0 | 0 |  |  |  | count | met |
@@ -167,7 +167,7 @@ the pending list in `signoff/pending`.
 | `make seq_reset` | the sequencer's reset test in Icarus |
 | `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |
 
-`bash .ci/run` installs what the tests use and runs `make test`. The run of commit af4137a took 23 min 16 s on 8 cores.
+`bash .ci/run` installs what the tests use and runs `make test`. The run of commit d5d658d took 22 min 3 s on 8 cores.
 
 ## Documents
 

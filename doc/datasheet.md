@@ -43,7 +43,7 @@ within the start-up time given below.
 ## Characteristics
 
 The tables of this section and of the test mode and the model are written by `doc/tables.py` from
-one `bash .ci/run` (that is, `make test`) of commit af4137a in a fresh clone with an empty HOME, on
+one `bash .ci/run` (that is, `make test`) of commit d5d658d in a fresh clone with an empty HOME, on
 2026-12-25, which ended `SIGNOFF PASS`. In that run the ota and the cmfb are simulated as drawn and
 extracted (capacitance only), and the bias, bootstrap, sampler, clkgen and latch on their schematics
 with estimated wire loads. The model rows compare the real-number model with that netlist, and the
@@ -71,7 +71,7 @@ mismatch samples.
 | Held output against the sampled input, whole circuit | at most 8 | 2.058 | 2.462 | 1.382 | 1.843 | mV | met |
 | Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.397 | 1.397 | us | met |
 | Pass word of the co-simulated test sequence, both full-scale steps | at least 3, at most 3 | 3 | 3 | 3 | 3 | code | met |
-| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.2986 | 0.3172 | 0.2717 | 0.2818 | mV | met |
+| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.3892 | 0.3395 | 0.2981 | 0.6006 | mV | met |
 | SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  | 81.98 | 94.38 |  | dB | met (stretch) |
 | Failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  | count | met |
 | Unknown outputs of the sequencer after reset in Icarus | at most 0 | 0 |  |  |  | count | met |
@@ -92,8 +92,9 @@ so flicker noise below 1 MHz is left out. The sampled charge adds 2kT/Cs with Cs
 and the two add in power (`total_uv`). All figures are rms and differential.
 
 The bench has no row, so `signoff run` does not run it. The figures below are from
-`signoff sim signoff/hokamp.toml noise --corner C` on commit af4137a, with the ota and the cmfb
-extracted and the other blocks on their schematics.
+`signoff sim signoff/hokamp.toml noise --corner C` on commit af4137a, whose netlists and noise deck
+are those of the run above, with the ota and the cmfb extracted and the other blocks on their
+schematics.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -264,7 +265,7 @@ schematics.
 <!-- begin model: written by doc/tables.py from a sign-off run -->
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `agree_mv` | 0.2986 | 0.3172 | 0.2717 | 0.2818 |
+| `agree_mv` | 0.3892 | 0.3395 | 0.2981 | 0.6006 |
 | `sfdr_db` | 91.82 | 81.98 | 94.38 | 95.44 |
 | `gain_db` | 50.55 | 48.20 | 53.49 | 52.46 |
 | `gbw_mhz` | 216.2 | 170.5 | 223.5 | 267.4 |
@@ -324,7 +325,7 @@ The clock is 20 MHz on `clk`. Port delays count from the clock edge at the `clk`
 The figures below come from one `signoff sim signoff/hokamp.toml seq_flow --corner tt` run on
 2026-12-25 of commit 056316e. The flow and both timing sessions took 53 s on two cores. Every rerun,
 one of them in a fresh clone, gave the same figures, and two runs in place wrote the same DEF. The
-sign-off run of commit af4137a, whose rows are under Characteristics, gave the same three figures.
+sign-off run of commit d5d658d, whose rows are under Characteristics, gave the same three figures.
 
 | Row | Specification | Figure | Worst path |
 |---|---|---|---|
@@ -356,7 +357,7 @@ with its heads, MIM capacitor with its enclosure) is scaled by a factor for devi
 capacitors, fitted by least squares to the two drawn cells, and kit standard cells count their LEF
 area at 70% row utilisation. The fitted factors are 5.68 for devices and 2.97 for capacitors, so an
 undrawn block is estimated as loosely as the drawn ota and cmfb are packed. Wiring between the blocks
-and the pin ring are not in the total.
+and the pin ring are not in the total. The table is from `make area` of commit d5d658d.
 
 | Cell | Instances | Area each (um²) | Source |
 |---|---|---|---|
