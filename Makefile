@@ -79,7 +79,6 @@ area: netlists layout
 		$(foreach cell,$(DRAWN),--drawn $(cell)=build/layout/$(cell).gds) \
 		--lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --table build/area/table.md
 
-
 # real-number model and its benches, built and linted on their own
 MODEL_BENCHES := hokamp_model_tb hokamp_model_sweep
 model:
@@ -88,7 +87,6 @@ model:
 		iverilog -g2012 -s $$bench -o build/model/$$bench.vvp model/hokamp_model.sv model/$$bench.sv || exit 1; \
 	done
 	verilator --lint-only -Wall model/hokamp_model.sv
-
 
 test: netlists layout $(JOINED) $(COSIM) model
 	python3 -m pytest -q tests

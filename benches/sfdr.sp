@@ -20,11 +20,6 @@ vd vd 0 sin(0 0.4 1.09375meg)
 * cmfb preset until the supply is up
 vcontrol control 0 pwl(0 1 60n 1 60.1n 0)
 
-
-* KLU halves the time of this transient. It is set here and not for every bench, because it gave
-* wrong ac results on this netlist (a hold-loop phase margin of 46 degrees against 65.7)
-.options klu
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -31,11 +31,6 @@ vd vd 0 pwl(0 0.4 37.5n 0.4 37.6n -0.4 87.5n -0.4 87.6n 0.4 137.5n 0.4 137.6n -0
 * cmfb preset until the supply is up
 vcontrol control 0 pwl(0 1 60n 1 60.1n 0)
 
-
-* KLU halves the time of this transient. It is set here and not for every bench, because it gave
-* wrong ac results on this netlist (a hold-loop phase margin of 46 degrees against 65.7)
-.options klu
-
 .control
 set num_threads=1
 set wr_singlescale

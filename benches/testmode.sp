@@ -55,11 +55,6 @@ ethn thns 0 vol='v(centre) - v(threshold)/2'
 rthp thps thp 1k
 rthn thns thn 1k
 
-
-* KLU halves the time of this transient. It is set here and not for every bench, because it gave
-* wrong ac results on this netlist (a hold-loop phase margin of 46 degrees against 65.7)
-.options klu
-
 .control
 set num_threads=1
 save outp outn thp thn sout frame done

@@ -32,3 +32,8 @@ cl2 outn 0 1p
 * starts at its own settled common mode without a corner-specific .ic
 scm xdut.vcmc xdut.vcmref control 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* every deck that includes this fixture is a transient, where KLU halves the run time. The ac decks
+* keep Sparse 1.3, because KLU gave them wrong results on this netlist (a hold-loop phase margin of
+* 46 degrees against 65.7).
+.options klu

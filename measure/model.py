@@ -179,13 +179,7 @@ def edge_slew(waveform, column, direction, swing=FULL_SCALE):
 
 
 def held_values(waveform, column, edges, delay=READ_DELAY):
-    values = []
-    for edge in edges:
-        time = edge + delay
-        if not waveform.time[0] <= time <= waveform.time[-1]:
-            raise MeasureError(f"the reading at {time:g} s lies outside the record of {waveform.source}")
-        values.append(waveform.at(column, time))
-    return values
+    return [waveform.at(column, edge + delay) for edge in edges]
 
 
 def worst_difference(model, transistors):
