@@ -430,5 +430,6 @@ the step sequence, was first folded into the step deck, and the start-up record 
 with Sparse 1.3, with every held sample the same to six digits (tt, ota extracted). With KLU set
 for every bench, though, `loop_ac` read 46.2 degrees of phase margin and 3.5 dB of loop gain at
 1 kHz against 65.7 degrees and 0.35 dB, and `ota_ac` 50.05 dB against 50.55 dB, so KLU is set by
-`.options klu` in the transient decks (hold, step, sfdr, startup, testmode) and nowhere else. The
+`.options klu` in `benches/whole_circuit.spice`, which only transient decks include (hold, step,
+sfdr, startup, testmode and the offset deck of `make mismatch`), and nowhere else. The
 ac decks, `.noise` and the model's parameter decks keep Sparse 1.3.
