@@ -433,3 +433,13 @@ for every bench, though, `loop_ac` read 46.2 degrees of phase margin and 3.5 dB 
 `.options klu` in `benches/whole_circuit.spice`, which only transient decks include (hold, step,
 sfdr, startup, testmode and the offset deck of `make mismatch`), and nowhere else. The
 ac decks, `.noise` and the model's parameter decks keep Sparse 1.3.
+
+## Noise bench integrated through the R3/R4 corner
+
+The first `noise` deck integrated the differential output noise of the ota in hold from 1 kHz and
+read 4865 uV at tt. Its spectrum fell from 12 uV/rtHz at 8 kHz to 25 nV/rtHz at 5.6 MHz: below
+about 300 kHz, R3 plus R4 (1 MOhm) short the top plates against Cs, so the static run opens the loop
+and shows open-loop noise, which a 25 ns hold after each reset never sees. The deck now integrates
+from 1 MHz, where the density has flattened, and reads 349 uV at tt; the datasheet says that flicker
+noise below 1 MHz is left out. An explicit `op` ahead of `.noise` also made the noise analysis fail
+to converge, so the deck runs `.noise` first and the `op` for kT/C after it.
