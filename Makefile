@@ -36,11 +36,13 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
 
-# the ota's fingers joined into the schematic's devices, for the whole-circuit benches
+# the ota's fingers joined into the schematic's devices, for the whole-circuit benches. The matched
+# devices keep each finger or unit as an instance of its own, for its own draw of sigma(W) and sigma(L)
 JOINED := build/extracted/ota_joined.spice
+MATCHED := M1_*,M2_*,M3,M4,M13_*,M14_*,M15_*,M16_*,MT15_*,MT16_*
 $(JOINED): build/layout/ota.gds build/netlist/ota.spice layout/fingers.py
 	signoff extract signoff/ota.toml ota
-	python3 layout/fingers.py build/extracted/ota.spice build/netlist/ota.spice -o $@
+	python3 layout/fingers.py build/extracted/ota.spice build/netlist/ota.spice --matched '$(MATCHED)' -o $@
 
 # the sequencer for d_cosim. vlnggen names its library after a .v source, and with SystemVerilog
 # sources alone it writes .so

@@ -2,11 +2,15 @@
 
 Magic writes every finger of a MOS as a device of its own, and the PSP model is evaluated once per
 device, so a whole-circuit transient on the raw extraction runs about three times slower than on the
-schematic. Fingers are joined only up to the schematic's own devices: a device of ng fingers becomes
-one device again, while repeated unit instances (the matched array) stay apart, so every instance
-keeps its own mismatch draw. Capacitors, resistors and dummies are copied as they are.
+schematic. The fingers of an unmatched device become one instance of one finger's width with ng = 1
+and m equal to the finger count, because the kit's card divides the gate fringe capacitance by ng
+and multiplies every charge and current by m. Junction areas and perimeters are given per finger,
+which m multiplies back to Magic's total. The kit draws sigma(W) and sigma(L) once per instance, so
+the fingers of a matched device (named on the command line) stay instances of their own.
+Capacitors, resistors and dummies are copied as they are.
 """
 import argparse
+import fnmatch
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -73,15 +77,24 @@ def kind(nets, model, parameters, where):
             round(value(parameters["l"], where) * 1e9, 3), round(width * 1e9, 3)), int(fingers)
 
 
-def schematic_devices(path):
-    """{kind: [finger count of each device]}, in the schematic's order."""
+def is_matched(name, patterns):
+    bare = name[1:] if name[:1] in "xX" else name
+    return any(fnmatch.fnmatchcase(bare, pattern) for pattern in patterns)
+
+
+def schematic_devices(path, matched=()):
+    """{kind: [finger count of each device]}, in the schematic's order; a matched device of n
+    fingers counts as n devices of one."""
     devices = defaultdict(list)
     for number, line in logical_lines(path):
         where = f"{path}:{number}"
         device = mos(line, where)
         if device:
             key, fingers = kind(*device[1:], where)
-            devices[key].append(fingers)
+            if is_matched(device[0], matched):
+                devices[key].extend([1] * fingers)
+            else:
+                devices[key].append(fingers)
     if not devices:
         raise NetlistError(f"{path} holds no MOS device")
     return devices
@@ -89,25 +102,24 @@ def schematic_devices(path):
 
 def joined(group, where):
     """One device line for fingers that share their nets, in the orientation of the first."""
-    name, nets, model, _ = group[0]
+    name, nets, model, first = group[0]
     drain = nets[0]
-    width = 0.0
     junctions = dict.fromkeys(JUNCTIONS, 0.0)
     for _, finger_nets, _, parameters in group:
-        width += value(parameters["w"], where)
         flipped = finger_nets[0] != drain
         for side in JUNCTIONS:
             if side in parameters:
                 target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[side] if flipped else side
                 junctions[target] += value(parameters[side], where)
-    fields = [name, *nets, model, f"w={width:.6g}", f"l={group[0][3]['l']}", f"ng={len(group)}"]
-    fields += [f"{side}={junctions[side]:.6g}" for side in JUNCTIONS if side in group[0][3]]
-    fields += [f"{key}={text}" for key, text in group[0][3].items() if key not in ("w", "l", "ng", "m", *JUNCTIONS)]
+    count = len(group)
+    fields = [name, *nets, model, f"w={value(first['w'], where):.8g}", f"l={first['l']}", "ng=1", f"m={count}"]
+    fields += [f"{side}={junctions[side] / count:.8g}" for side in JUNCTIONS if side in first]
+    fields += [f"{key}={text}" for key, text in first.items() if key not in ("w", "l", "ng", "m", *JUNCTIONS)]
     return " ".join(fields)
 
 
-def join(extracted, schematic):
-    wanted = schematic_devices(schematic)
+def join(extracted, schematic, matched=()):
+    wanted = schematic_devices(schematic, matched)
     lines = logical_lines(extracted)
     fingers = defaultdict(list)
     first_line = {}
@@ -155,9 +167,12 @@ def main(argv=None):
     parser.add_argument("extracted")
     parser.add_argument("schematic")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--matched", default="", help="schematic devices whose fingers stay apart, "
+                        "as name patterns with commas between them (M1_*,M3)")
     options = parser.parse_args(argv)
+    matched = [pattern for pattern in options.matched.split(",") if pattern]
     try:
-        text = join(options.extracted, options.schematic)
+        text = join(options.extracted, options.schematic, matched)
     except NetlistError as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1

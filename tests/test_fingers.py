@@ -50,20 +50,68 @@ def test_fingers_join_into_schematic_device(tmp_path):
     found = devices(text)
     nets, parameters = found["X0"]
     assert nets == ["a", "c", "vss", "vss"]
-    assert float(parameters["w"]) == pytest.approx(6e-6)
-    assert parameters["ng"] == "3"
-    # the swapped finger adds its source side to the drain
-    assert float(parameters["ad"]) == pytest.approx(1.5e-12)
-    assert float(parameters["as"]) == pytest.approx(0.75e-12)
-    assert float(parameters["pd"]) == pytest.approx(9e-6)
+    assert float(parameters["w"]) == pytest.approx(2e-6)
+    assert parameters["ng"] == "1" and parameters["m"] == "3"
+    # per finger, and the swapped finger adds its source side to the drain
+    assert float(parameters["ad"]) == pytest.approx(0.5e-12)
+    assert float(parameters["as"]) == pytest.approx(0.25e-12)
+    assert float(parameters["pd"]) == pytest.approx(3e-6)
+    assert float(parameters["ps"]) == pytest.approx(2e-6)
     assert parameters["pre_layout"] == "0"
     assert "X2" not in found and "X5" not in found
+
+
+def twenty_fingers(drain_first):
+    """An unmatched 20-finger device whose fingers alternate in orientation, as in a shared-diffusion row."""
+    lines = [".subckt amp vdd vss a b out"]
+    for index in range(20):
+        inner = index % 2 == 1
+        nets = "out c vss vss" if inner != drain_first else "vss c out vss"
+        lines.append(f"X{index} {nets} sg13_lv_nmos ad=0.6p pd=2.4u as=0.3p ps=1.2u w=2u l=0.3u pre_layout=0")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("drain_first", [True, False])
+def test_twenty_fingers_keep_their_fringe_and_junctions(tmp_path, drain_first):
+    schematic = ".subckt amp vdd vss a b out\nXM5 out c vss vss sg13_lv_nmos w=40u l=0.3u ng=20 m=1\n.ends\n"
+    found = devices(fingers.join(*write(tmp_path, twenty_fingers(drain_first), schematic)))
+    assert len(found) == 1
+    (nets, parameters), = found.values()
+    assert float(parameters["w"]) == pytest.approx(2e-6)
+    assert parameters["ng"] == "1" and parameters["m"] == "20"
+    # ten fingers of each orientation give 9p a side in all, as Magic has it
+    out_area = parameters["ad"] if nets[0] == "out" else parameters["as"]
+    assert float(out_area) * 20 == pytest.approx(9e-12)
+    assert float(parameters["pd"]) * 20 == pytest.approx(36e-6)
+    assert float(parameters["ps"]) * 20 == pytest.approx(36e-6)
+
+
+def test_matched_fingers_stay_apart(tmp_path):
+    found = devices(fingers.join(*write(tmp_path), matched=["M3"]))
+    assert sorted(found) == ["X0", "X1", "X2", "X3", "X4", "X5"]
+    for name in ("X0", "X2", "X5"):
+        assert found[name][1]["m"] == "1" and found[name][1]["ng"] == "1"
+        assert float(found[name][1]["w"]) == pytest.approx(2e-6)
+    # each finger keeps its own orientation and junctions
+    assert found["X2"][0] == ["vss", "c", "a", "vss"]
+    assert float(found["X2"][1]["ad"]) == pytest.approx(0.25e-12)
+    assert float(found["X2"][1]["as"]) == pytest.approx(0.5e-12)
+
+
+def test_matched_pattern_needs_its_own_name(tmp_path):
+    # M1_* must not take M13_0 along
+    assert fingers.is_matched("XM1_0", ["M1_*"])
+    assert not fingers.is_matched("XM13_0", ["M1_*"])
+    assert fingers.is_matched("XM3", ["M1_*", "M3"])
+    assert not fingers.is_matched("XM33", ["M3"])
 
 
 def test_units_and_dummies_stay_apart(tmp_path):
     found = devices(fingers.join(*write(tmp_path)))
     assert sorted(found) == ["X0", "X1", "X3", "X4"]
     assert found["X1"][1]["ng"] == "1" and found["X4"][1]["ng"] == "1"
+    assert found["X1"][1]["m"] == "1" and found["X4"][1]["m"] == "1"
     assert float(found["X1"][1]["w"]) == pytest.approx(5e-6)
 
 
@@ -79,11 +127,11 @@ def test_join_in_either_order(tmp_path, order):
     lines = EXTRACTED.splitlines()
     body = [lines[1 + index] for index in order]
     text = fingers.join(*write(tmp_path, "\n".join([lines[0], *body, *lines[7:]]) + "\n"))
-    joined = [entry for entry in devices(text).values() if entry[1].get("ng") == "3"]
+    joined = [entry for entry in devices(text).values() if entry[1].get("m") == "3"]
     assert len(joined) == 1
-    assert float(joined[0][1]["w"]) == pytest.approx(6e-6)
+    assert float(joined[0][1]["w"]) == pytest.approx(2e-6)
     drain_area = joined[0][1]["ad"] if joined[0][0][0] == "a" else joined[0][1]["as"]
-    assert float(drain_area) == pytest.approx(1.5e-12)
+    assert float(drain_area) == pytest.approx(0.5e-12)
 
 
 def test_missing_finger_fails(tmp_path):
@@ -107,6 +155,12 @@ def test_garbled_device_fails(tmp_path, garbled, words):
                                   f"X0 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u {garbled}")
     with pytest.raises(fingers.NetlistError, match=words):
         fingers.join(*write(tmp_path, extracted))
+
+
+def test_missing_matched_finger_fails(tmp_path):
+    extracted = EXTRACTED.replace("X5 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u w=2u l=0.3u pre_layout=0\n", "")
+    with pytest.raises(fingers.NetlistError, match="2 fingers"):
+        fingers.join(*write(tmp_path, extracted), matched=["M3"])
 
 
 def test_missing_file_fails(tmp_path, capsys):
