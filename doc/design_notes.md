@@ -443,3 +443,39 @@ and shows open-loop noise, which a 25 ns hold after each reset never sees. The d
 from 1 MHz, where the density has flattened, and reads 349 uV at tt; the datasheet says that flicker
 noise below 1 MHz is left out. An explicit `op` ahead of `.noise` also made the noise analysis fail
 to converge, so the deck runs `.noise` first and the `op` for kT/C after it.
+
+## Joined fingers lost their gate fringe capacitance
+
+The kit's sg13_lv card divides the gate fringe capacitance by the finger count (cfrw = 2e-16/ng),
+so the joined netlist, which wrote every device as one instance with ng equal to its finger count,
+carried 52.9 fF of fringe where Magic's one-finger devices carry 227.6 fF. The loss fell on a and b
+(16.5 fF each), outp and outn (23.4 fF), x11 and x12 (16.7 fF) and vcasn (56 fF), and the joined
+netlist read 62.07 degrees of hold-loop phase margin at ss_cold where Magic's own netlist read 60.27.
+
+`layout/fingers.py` now writes each unmatched device as one instance of one finger's width with
+ng = 1 and m equal to the finger count. The card passes m to the PSP model as its multiplier, and
+a dc and ac run of one 2u/0.3u finger with m = 20 gave exactly 20 times the drain current and gate
+capacitance of one finger (104.9 fF against 89.8 fF for the same device written with ng = 20).
+Where as, ad, ps and pd are given, the card passes them on without any correction for ng, and m
+multiplies them, so the joined device carries Magic's total divided by the finger count. The kit
+draws sigma(VT) and sigma(µ) over m·w·l but sigma(W) and sigma(L) once per instance, so the fingers
+and units of the matched devices (M1, M2, M3, M4, M13 to M16 and the trim replicas MT15 and MT16,
+listed in the Makefile) stay instances of their own. The joined netlist holds 268 MOS instances
+against Magic's 518.
+
+Both netlists were simulated with `signoff sim` from one build of commit 28fda1b (the layout as in
+commit b612502), Magic's through a copy of `signoff/hokamp.toml` outside the project whose `extracted`
+key names `build/extracted/ota.spice`. CPU time is user time from `/usr/bin/time`.
+
+| Bench, corner | Figure | Joined | Magic's own | CPU, joined | CPU, Magic's own |
+|---|---|---|---|---|---|
+| `loop_ac`, ss_cold | phase margin | 60.274 deg | 60.274 deg | 11.6 s | 14.4 s |
+| `loop_ac`, ss_cold | crossover | 159.46 MHz | 159.46 MHz | | |
+| `step`, ss_hot | rising slew | 241.46 V/us | 241.46 V/us | 174 s | 296 s |
+| `step`, ss_hot | falling slew | 240.34 V/us | 240.34 V/us | | |
+| `step`, ss_hot | settling error at 20 ns | 0.046388 % | 0.046388 % | | |
+
+The two netlists agree to every printed digit. On the joined netlist the phase margin of the hold
+loop is now 64.03 degrees at tt, 66.43 at ss_hot, 60.27 at ss_cold and 61.93 at ff_cold (`loop_ac`,
+ota and cmfb extracted), against 65.66, 67.97, 62.07 and 63.63 on the old joined netlist. The row
+(at least 60 degrees) is still met at every corner, but with 0.27 degrees to spare at ss_cold.
