@@ -314,6 +314,20 @@ proc link {name x from to {to_name ""}} {
     lappend links [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
 }
 
+# a wide metal4 supply strap down the tie strips at heights ys, with a via array onto each
+proc strap {net x width ys} {
+    set half [expr {$width / 2.0}]
+    foreach y $ys {
+        foreach level {1 2 3} {
+            rect metal$level [expr {$x - $half}] [expr {$y - 0.3}] [expr {$x + $half}] [expr {$y + 0.3}]
+            rect via$level [expr {$x - $half + 0.1}] [expr {$y - 0.2}] [expr {$x + $half - 0.1}] [expr {$y + 0.2}]
+        }
+        reach $net $y [expr {$x - $half}]
+        reach $net $y [expr {$x + $half}]
+    }
+    vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $width
+}
+
 proc overlaps {items gap what} {
     set count [llength $items]
     for {set i 0} {$i < $count} {incr i} {

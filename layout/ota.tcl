@@ -1,9 +1,16 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# sinks, loads and output stage as in cells/ota_sch.py: 2u fingers per device and their lengths
+# sizes as in cells/ota_sch.py: finger counts and lengths of 2u fingers, resistor widths and lengths
 set sink_fingers 20
 set sink_length 0.3
+set load_width 1
 set load_length 6
+set load_units 2
+set sense_width 0.5
+set sense_length 960
+set sense_segments 32
+set unit_width 5
+set unit_length 0.5
 set pull_down 6
 set pull_down_length 0.3
 set cmfb_share 3
@@ -22,6 +29,18 @@ load ota
 box 0 0 0 0
 set cursor 0.0
 set supply_x 57.0
+set supply_width 2.4
+
+# drain and source exchanged on the right half for an odd finger count, so that the right half
+# mirrors the left
+proc facing {x fingers nets {turn 0}} {
+    if {(($x > 0) && ($fingers % 2)) != $turn} {
+        set drain [dict get $nets d]
+        dict set nets d [dict get $nets s]
+        dict set nets s $drain
+    }
+    return $nets
+}
 
 # trim switches: per bit, a column each for MS15, MI and MS16, pmos above nmos; bit 0 is the
 # outermost column on the left
@@ -45,10 +64,10 @@ foreach bit $bits x $bit_x {
     lappend switch_n [list mos MI${bit}n sg13_lv_nmos $x 0.3 0.13 1 [list d trimb$bit s tie_n g trim$bit]]
     lappend switch_n [list mos MS16n_$bit sg13_lv_nmos $right 0.3 0.5 1 [list d g16_$bit s vrep g trimb$bit]]
 }
+set trim_gate_pairs [lmap bit $bits {list g15_$bit g16_$bit}]
 channel trims [list [lmap bit $bits {set _ trim$bit}] [lmap bit $bits {set _ trimb$bit}]]
 row p up trims switch $switch_p
-channel switch [list tie_p [lmap bit $bits {set _ g15_$bit}] [lmap bit $bits {set _ g16_$bit}] \
-    [lmap bit $bits {set _ trimb$bit}] vrep tie_n]
+channel switch [list tie_p {*}$trim_gate_pairs [lmap bit $bits {set _ trimb$bit}] vrep tie_n]
 row n down switch switch_gates $switch_n
 
 # booster sink, cascoded
@@ -58,69 +77,89 @@ row n up switch_gates sink [list \
     [list mos M17c sg13_lv_nmos [lindex $sink 0] 4 1 4 {d vrep s n17 g ncas}] \
     [list mos M17 sg13_lv_nmos [lindex $sink 1] 4 1 4 {d n17 s tie_n g nbias}]]
 
-# sense resistors R3 and R4: interleaved series segments, dummies at the ends
-set segments 32
-set segment_length [expr {960.0 / $segments}]
-set columns [expr {2 * $segments + 2}]
-set resistors {}
-set column_x [pack [lrepeat $columns 0.5] 0.6]
-for {set column 0} {$column < $columns} {incr column} {
-    set x [lindex $column_x $column]
-    if {$column == 0 || $column == $columns - 1} {
-        lappend resistors [list res R_dummy$column $x 0.5 $segment_length tie_n tie_n]
-        continue
-    }
-    set index [expr {($column - 1) / 2}]
-    set name [expr {$column % 2 ? "R3" : "R4"}]
-    set input [expr {$column % 2 ? "inp" : "inn"}]
-    set node [string tolower $name]
-    set up [expr {$index == 0 ? $input : ($index % 2 ? "${node}_$index" : "${node}_[expr {$index - 1}]")}]
-    set down [expr {$index % 2 ? "${node}_[expr {$index - 1}]" : "${node}_$index"}]
-    if {$index == $segments - 1} {
-        set up s
-    }
-    lappend resistors [list res ${name}_$index $x 0.5 $segment_length $up $down]
+# sense resistors R3 and R4: series segments in ABBA and BAAB groups, so the row mirrors R3 onto R4.
+# R3 runs left to right and R4 right to left, and each chain node faces its partner across the centre
+if {$sense_segments % 8} {
+    error "R3 and R4 need a multiple of 8 segments for their groups, not $sense_segments"
 }
+set segment_length [expr {double($sense_length) / $sense_segments}]
+set sense_pattern {}
+for {set group 0} {$group < $sense_segments / 2} {incr group} {
+    lappend sense_pattern {*}[expr {$group % 2 ? {B A A B} : {A B B A}}]
+}
+set column_x [pack [lrepeat [expr {[llength $sense_pattern] + 2}] $sense_width] 0.6]
+set chains {A {} B {}}
+foreach letter $sense_pattern x [lrange $column_x 1 end-1] {
+    dict lappend chains $letter $x
+}
+set resistors [list \
+    [list res R_dummy0 [lindex $column_x 0] $sense_width $segment_length tie_n tie_n] \
+    [list res R_dummy1 [lindex $column_x end] $sense_width $segment_length tie_n tie_n]]
 set up_nodes {}
 set down_nodes {}
-foreach node {r3 r4} {
+foreach name {R3 R4} input {inp inn} xs [list [dict get $chains A] [lreverse [dict get $chains B]]] {
+    set node [string tolower $name]
     set ups {}
     set downs {}
-    for {set index 0} {$index < $segments - 1} {incr index} {
-        lappend [expr {$index % 2 ? "ups" : "downs"}] ${node}_$index
+    set index 0
+    foreach x $xs {
+        set up [expr {$index == 0 ? $input : ($index % 2 ? "${node}_$index" : "${node}_[expr {$index - 1}]")}]
+        set down [expr {$index % 2 ? "${node}_[expr {$index - 1}]" : "${node}_$index"}]
+        if {$index == $sense_segments - 1} {
+            set up s
+        } elseif {$index % 2} {
+            lappend ups ${node}_$index
+        } else {
+            lappend downs ${node}_$index
+        }
+        lappend resistors [list res ${name}_$index $x $sense_width $segment_length $up $down]
+        incr index
     }
     lappend up_nodes $ups
     lappend down_nodes $downs
 }
-channel sink [list vrep n17 tie_n inp inn s {*}$up_nodes]
+channel sink [list vrep n17 tie_n {inp inn} s {*}$up_nodes]
 row n up sink sense_bottom $resistors
 
-# input pair M1/M2 and replicas M15/M16 in one common-centroid array of 5u/0.5u units,
-# dummies at its ends and the booster's M13/M14 beyond them
-set pattern {A B C D D C B A A B C D D C B A}
-set unit_x [pack [lrepeat 20 [mos_width 5 0.5 1]] 0.4]
+# input pair M1/M2 and replicas M15/M16 in one array of 5u/0.5u units. The second row is the first
+# reversed, and the first row read from the right is the left with M1 and M2, M15 and M16 exchanged,
+# so every device has its centroid at the centre of the array and the same spread (mean x² of
+# 21.25 pitches²). Dummies close each row, and M13 and M14 take its ends crosswise.
+set pattern {C A B D B D C A B D C A C A B D}
+set unit_x [pack [lrepeat 20 [mos_width $unit_width $unit_length 1]] 0.4]
 set units {A {M1 a inp} B {M2 b inn} C {M15 a vrep} D {M16 b vrep}}
-foreach array_row {1 2} {
-    set count {A 0 B 0 C 0 D 0}
+set ends {M13 {vrep s} M14 {vrep vrep}}
+set count {A 0 B 0 C 0 D 0 M13 0 M14 0}
+foreach array_row {1 2} row_pattern [list $pattern [lreverse $pattern]] row_ends {{M13 M14} {M14 M13}} {
+    # each row's sources climb to a tie strip of its own in the channel between the rows, and the
+    # second row's units face the other way, so that no drain of one row climbs past one of the other
+    set tie [expr {$array_row == 1 ? "tie_p/2" : "tie_p"}]
     set items {}
-    set ends [expr {$array_row == 1 ? {M13 {d vrep g s}} : {M14 {d vrep g vrep}}}]
-    lassign $ends end_name end_nets
-    lappend items [list mos ${end_name}_0 sg13_lv_pmos [lindex $unit_x 0] 5 0.5 1 [concat $end_nets s tie_p]]
-    lappend items [list mos XA_${array_row}_0 sg13_lv_pmos [lindex $unit_x 1] 5 0.5 1 {d tie_p s tie_p g tie_p}]
-    foreach letter $pattern x [lrange $unit_x 2 17] {
-        lassign [dict get $units $letter] device drain gate
-        set index [expr {[dict get $count $letter] + ($array_row - 1) * 4}]
-        dict incr count $letter
-        lappend items [list mos ${device}_$index sg13_lv_pmos $x 5 0.5 1 [list d $drain s tie_p g $gate]]
+    foreach end $row_ends x [list [lindex $unit_x 0] [lindex $unit_x end]] {
+        lassign [dict get $ends $end] drain gate
+        lappend items [list mos ${end}_[dict get $count $end] sg13_lv_pmos $x $unit_width $unit_length 1 \
+            [facing $x 1 [list d $drain s $tie g $gate] [expr {$array_row == 2}]]]
+        dict incr count $end
     }
-    lappend items [list mos XA_${array_row}_1 sg13_lv_pmos [lindex $unit_x 18] 5 0.5 1 {d tie_p s tie_p g tie_p}]
-    lappend items [list mos ${end_name}_1 sg13_lv_pmos [lindex $unit_x 19] 5 0.5 1 [concat $end_nets s tie_p]]
+    foreach x [list [lindex $unit_x 1] [lindex $unit_x end-1]] side {0 1} {
+        lappend items [list mos XA_${array_row}_$side sg13_lv_pmos $x $unit_width $unit_length 1 \
+            [list d $tie s $tie g tie_p]]
+    }
+    foreach letter $row_pattern x [lrange $unit_x 2 end-2] {
+        lassign [dict get $units $letter] device drain gate
+        lappend items [list mos ${device}_[dict get $count $letter] sg13_lv_pmos $x $unit_width $unit_length 1 \
+            [facing $x 1 [list d $drain s $tie g $gate] [expr {$array_row == 2}]]]
+        dict incr count $letter
+    }
     set array_items($array_row) $items
 }
-channel sense_bottom [list tie_n {*}$down_nodes tie_p inp inn vrep s]
+
+# each input lies next to its row in one gate channel and two tracks out in the other, so both see
+# the same tracks; M13's gate s keeps to the row ends, clear of the input tracks
+channel sense_bottom [list tie_n {*}$down_nodes tie_p s inn vrep inp]
 set well_top [expr {[track_of sense_bottom tie_p] + 0.7}]
 row p up sense_bottom pair $array_items(1)
-channel pair {a vrep b tie_p}
+channel pair {tie_p/2 a vrep b tie_p}
 row p down pair pair_gates $array_items(2)
 
 # balance trim: 0.16u/2.5u fingers beside the replicas, code side left, complement right, and the
@@ -133,7 +172,7 @@ proc trim_pair {bit suffix fingers} {
         [list mos MT15_$bit$suffix sg13_lv_pmos [lindex $halves 0] 0.16 2.5 $fingers [list d a s tie_p g g15_$bit]] \
         [list mos MT16_$bit$suffix sg13_lv_pmos [lindex $halves 1] 0.16 2.5 $fingers [list d b s tie_p g g16_$bit]]]
 }
-channel pair_gates {inp inn vrep tie_p {g15_6 g16_6}}
+channel pair_gates {inn vrep inp s tie_p {g15_6 g16_6}}
 row p up pair_gates trim_top [trim_pair 6 a 16]
 channel trim_top {{a b} tie_p}
 row p down trim_top trim_middle [trim_pair 6 b 16]
@@ -164,38 +203,46 @@ channel trim_bottom {{a b} tie_p}
 row p down trim_bottom trim_gates $items
 set well_bottom [expr {$cursor + 0.2}]
 
-# sinks M3/M4 interdigitated, loads R1/R2 between them, dummies at the ends
+# sinks M3/M4 in ABBA groups on the left and BAAB on the right, loads R1/R2 between them as ABBA
+# units, transistor dummies at the ends of the sinks and resistor dummies beside the loads. a and b
+# each take the upper track on their own side and the lower one on the other
+if {$sink_fingers % 4} {
+    error "M3 and M4 need a multiple of 4 fingers for their groups, not $sink_fingers"
+}
+set load_unit [expr {double($load_width) / $load_units}]
 set groups [lrepeat [expr {$sink_fingers / 4}] A B B A]
-set sink_pattern [list X {*}$groups RX R1 R2 RX {*}$groups X]
+set loads [concat [lrepeat [expr {$load_units / 2}] R1 R2] [lrepeat [expr {$load_units / 2}] R2 R1]]
+set sink_pattern [list X {*}$groups X RX {*}$loads RX X {*}[string map {A B B A} $groups] X]
 set sink_x [pack [lrepeat [llength $sink_pattern] [mos_width 2 $sink_length 1]] 0.3]
 set items {}
-set count {A 0 B 0}
+set count {A 0 B 0 R1 0 R2 0}
 set dummy 0
 foreach letter $sink_pattern x $sink_x {
+    set near [expr {$x < 0 ? {a b/2} : {a/2 b}}]
     switch $letter {
         X {
             lappend items [list mos XS_$dummy sg13_lv_nmos $x 2 $sink_length 1 {d tie_n s tie_n g tie_n}]
             incr dummy
         }
         RX {
-            lappend items [list res R_dummy_load$dummy $x 1 $load_length tie_n tie_n]
+            lappend items [list res R_dummy_load$dummy $x $load_unit $load_length tie_n tie_n]
             incr dummy
         }
-        R1 {
-            lappend items [list res R1 $x 1 $load_length c a]
-        }
-        R2 {
-            lappend items [list res R2 $x 1 $load_length c b]
+        R1 - R2 {
+            set drain [lindex $near [expr {$letter eq "R2"}]]
+            lappend items [list res ${letter}_[dict get $count $letter] $x $load_unit $load_length c $drain]
+            dict incr count $letter
         }
         default {
             set device [expr {$letter eq "A" ? "M3" : "M4"}]
-            set drain [expr {$letter eq "A" ? "a" : "b"}]
-            lappend items [list mos ${device}_[dict get $count $letter] sg13_lv_nmos $x 2 $sink_length 1 [list d $drain s tie_n g c]]
+            set drain [lindex $near [expr {$letter eq "B"}]]
+            lappend items [list mos ${device}_[dict get $count $letter] sg13_lv_nmos $x 2 $sink_length 1 \
+                [facing $x 1 [list d $drain s tie_n g c]]]
             dict incr count $letter
         }
     }
 }
-channel trim_gates {g15_4 g16_4 g15_3 g16_3 g15_2 g16_2 g15_1 g16_1 c tie_n}
+channel trim_gates [list {*}[lrange $trim_gate_pairs 1 4] c tie_n]
 row n up trim_gates sinks $items
 
 # class-AB output stage, outp side left and outn side right
@@ -207,16 +254,16 @@ set right [lreverse [lmap x $left {expr {-$x}}]]
 lassign $left x12c xc2 x12 x6
 lassign $right x5 x11 xc1 x11c
 # a and b sit a track apart where they run side by side, to keep their coupling low
-channel sinks {a {} b tie_n {x12 x11} {outp outn} {m8 m7}}
+channel sinks {{a b} {} {b/2 a/2} tie_n {x12 x11} {outp outn} {m8 m7}}
 row n down sinks output_gates [list \
-    [list mos M6 sg13_lv_nmos $x6 2 $mirror_in_length $mirror_in {d m8 s tie_n g b}] \
-    [list mos M12 sg13_lv_nmos $x12 2 $pull_down_length $pull_down {d x12 s tie_n g a}] \
-    [list mos MC2 sg13_lv_nmos $xc2 2 $cmfb_length $cmfb_share {d x12 s tie_n g vcmc}] \
-    [list mos M12c sg13_lv_nmos $x12c 2 $ncas_length $ncas_fingers {d outp s x12 g vcasn}] \
-    [list mos M11c sg13_lv_nmos $x11c 2 $ncas_length $ncas_fingers {d outn s x11 g vcasn}] \
-    [list mos MC1 sg13_lv_nmos $xc1 2 $cmfb_length $cmfb_share {d x11 s tie_n g vcmc}] \
-    [list mos M11 sg13_lv_nmos $x11 2 $pull_down_length $pull_down {d x11 s tie_n g b}] \
-    [list mos M5 sg13_lv_nmos $x5 2 $mirror_in_length $mirror_in {d m7 s tie_n g a}]]
+    [list mos M6 sg13_lv_nmos $x6 2 $mirror_in_length $mirror_in [facing $x6 $mirror_in {d m8 s tie_n g b/2}]] \
+    [list mos M12 sg13_lv_nmos $x12 2 $pull_down_length $pull_down [facing $x12 $pull_down {d x12 s tie_n g a}]] \
+    [list mos MC2 sg13_lv_nmos $xc2 2 $cmfb_length $cmfb_share [facing $xc2 $cmfb_share {d x12 s tie_n g vcmc}]] \
+    [list mos M12c sg13_lv_nmos $x12c 2 $ncas_length $ncas_fingers [facing $x12c $ncas_fingers {d outp s x12 g vcasn}]] \
+    [list mos M11c sg13_lv_nmos $x11c 2 $ncas_length $ncas_fingers [facing $x11c $ncas_fingers {d outn s x11 g vcasn}]] \
+    [list mos MC1 sg13_lv_nmos $xc1 2 $cmfb_length $cmfb_share [facing $xc1 $cmfb_share {d x11 s tie_n g vcmc}]] \
+    [list mos M11 sg13_lv_nmos $x11 2 $pull_down_length $pull_down [facing $x11 $pull_down {d x11 s tie_n g b}]] \
+    [list mos M5 sg13_lv_nmos $x5 2 $mirror_in_length $mirror_in [facing $x5 $mirror_in {d m7 s tie_n g a/2}]]]
 
 set output_widths [list [mos_width 2 $pcas_length $pcas_fingers] [mos_width 2 $mirror_length $mirror_out] \
     [mos_width 2 $mirror_length $mirror_diode]]
@@ -225,45 +272,65 @@ set left [pack $output_widths 0.8 [expr {-($half_width / 2.0 + 0.6)}]]
 set right [lreverse [lmap x $left {expr {-$x}}]]
 lassign $left x10c x10 x8
 lassign $right x7 x9 x9c
-channel output_gates {a vcmc b vcasn {m8 m7} vcasp}
+channel output_gates {{a b} vcmc {b/2 a/2} vcasn {m8 m7} vcasp}
 row p up output_gates mirrors [list \
-    [list mos M8 sg13_lv_pmos $x8 2 $mirror_length $mirror_diode {d m8 s tie_p g m8}] \
-    [list mos M10 sg13_lv_pmos $x10 2 $mirror_length $mirror_out {d x10 s tie_p g m8}] \
-    [list mos M10c sg13_lv_pmos $x10c 2 $pcas_length $pcas_fingers {d outp s x10 g vcasp}] \
-    [list mos M9c sg13_lv_pmos $x9c 2 $pcas_length $pcas_fingers {d outn s x9 g vcasp}] \
-    [list mos M9 sg13_lv_pmos $x9 2 $mirror_length $mirror_out {d x9 s tie_p g m7}] \
-    [list mos M7 sg13_lv_pmos $x7 2 $mirror_length $mirror_diode {d m7 s tie_p g m7}]]
+    [list mos M8 sg13_lv_pmos $x8 2 $mirror_length $mirror_diode [facing $x8 $mirror_diode {d m8 s tie_p g m8}]] \
+    [list mos M10 sg13_lv_pmos $x10 2 $mirror_length $mirror_out [facing $x10 $mirror_out {d x10 s tie_p g m8}]] \
+    [list mos M10c sg13_lv_pmos $x10c 2 $pcas_length $pcas_fingers [facing $x10c $pcas_fingers {d outp s x10 g vcasp}]] \
+    [list mos M9c sg13_lv_pmos $x9c 2 $pcas_length $pcas_fingers [facing $x9c $pcas_fingers {d outn s x9 g vcasp}]] \
+    [list mos M9 sg13_lv_pmos $x9 2 $mirror_length $mirror_out [facing $x9 $mirror_out {d x9 s tie_p g m7}]] \
+    [list mos M7 sg13_lv_pmos $x7 2 $mirror_length $mirror_diode [facing $x7 $mirror_diode {d m7 s tie_p g m7}]]]
 channel mirrors {tie_p {x10 x9} {outp outn} {m8 m7}}
 draw_rows
 
 # one well over the array and the trim
 rect nwell [expr {-$supply_x + 1.0}] $well_bottom [expr {$supply_x - 1.0}] $well_top
 
-# links between channels on metal4
+# links between channels on metal4. Whatever crosses the array runs in lanes beside it, each net
+# of a pair mirrored about the centre, and s and vrep on both sides
+set lane_x [expr {[lindex $unit_x end] + [mos_width $unit_width $unit_length 1] / 2.0 + 1.2}]
+proc lane {side k} {
+    global lane_x
+    return [expr {$side * ($lane_x + 0.8 * $k)}]
+}
+# lanes from the array outwards: s, a tie, the input, a tie, vrep, a or b, the trim gates, then b or a.
+# The ties shield the inputs beside the array only, since their vias would meet the resistor heads
 foreach bit $bits x $bit_x {
     link trim$bit [expr {$x - 0.7}] trims switch_gates
     link trimb$bit [expr {$x + 0.7}] trims switch
     link trimb$bit [expr {$x + 0.7}] switch switch_gates
-    set gate_channel [expr {$bit == 6 ? "pair_gates" : ($bit in {0 5} ? "trim_middle" : "trim_gates")}]
-    link g15_$bit [expr {$x - 2.0}] switch $gate_channel
-    link g16_$bit [expr {$x + 2.0}] switch $gate_channel
+    set gate_channels [expr {$bit == 6 ? {pair_gates trim_middle} : ($bit in {0 5} ? "trim_middle" : "trim_gates")}]
+    foreach net [list g15_$bit g16_$bit] side {-1 1} {
+        set from switch
+        foreach to $gate_channels {
+            link $net [lane $side [expr {6 + $bit}]] $from $to
+            set from $to
+        }
+    }
 }
-link g15_6 [lindex $bit_x 6] pair_gates trim_middle
-link g16_6 [expr {[lindex $bit_x 6] + 2.0}] pair_gates trim_middle
-link vrep 0.0 switch sink
-link vrep 0.0 sink sense_bottom
-link vrep 0.0 sense_bottom pair
-link vrep 0.0 pair pair_gates
-link inp -19.0 sink sense_bottom
-link inp -19.0 sense_bottom pair_gates
-link inn -20.0 sink sense_bottom
-link inn -20.0 sense_bottom pair_gates
-link s 20.0 sink sense_bottom
-foreach net {a b} x {-1.0 1.0} {
-    link $net $x pair trim_top
-    link $net $x trim_top trim_bottom
-    link $net $x trim_bottom sinks
-    link $net $x sinks output_gates
+foreach side {-1 1} input {inp inn} {
+    foreach {net lane from to} [list s 0 sink sense_bottom s 0 sense_bottom pair_gates \
+            $input 2 sink sense_bottom $input 2 sense_bottom pair_gates \
+            tie_p 1 sense_bottom pair_gates tie_p 3 sense_bottom pair_gates] {
+        link $net [lane $side $lane] $from $to
+    }
+    set from switch
+    foreach to {sink sense_bottom pair pair_gates} {
+        link vrep [lane $side 4] $from $to
+        set from $to
+    }
+}
+# inn lands a track higher than inp in the lower gate channel, so its link runs on to the depth of
+# inp's and both pass the same length of shield
+vwire metal4 [lane 1 2] [track_of pair_gates inn] [track_of pair_gates inp] 0.3
+foreach net {a b} side {-1 1} {
+    set from pair
+    foreach to {trim_top trim_bottom sinks output_gates} {
+        link $net [lane $side 5] $from $to
+        set from $to
+    }
+    link $net [lane [expr {-$side}] 13] pair sinks $net/2
+    link $net/2 [lane [expr {-$side}] 13] sinks output_gates
 }
 link outp $x12c sinks mirrors
 link outn $x11c sinks mirrors
@@ -272,23 +339,20 @@ link m8 [expr {$x6 - 0.9}] output_gates mirrors
 link m7 [expr {$x5 + 0.9}] sinks output_gates
 link m7 [expr {$x5 + 0.9}] output_gates mirrors
 
-# supplies: substrate ties to vss on the left, well ties to vdd on the right
+# supplies: substrate ties to vss on the left, well ties to vdd on the right, each on a wide
+# strap with a via array at every tie strip
 set ties_n {}
 set ties_p {}
 dict for {name nets} $channel_y {
-    if {[dict exists $nets tie_n]} {
-        lappend ties_n $name
-    }
-    if {[dict exists $nets tie_p]} {
-        lappend ties_p $name
-    }
-}
-foreach {ties x} [list $ties_n [expr {-$supply_x}] $ties_p $supply_x] {
-    for {set i 1} {$i < [llength $ties]} {incr i} {
-        set net [expr {$x < 0 ? "tie_n" : "tie_p"}]
-        link $net $x [lindex $ties [expr {$i - 1}]] [lindex $ties $i]
+    dict for {net y} $nets {
+        switch -glob $net {
+            tie_n* {lappend ties_n $y}
+            tie_p* {lappend ties_p $y}
+        }
     }
 }
+strap tie_n [expr {-$supply_x}] $supply_width $ties_n
+strap tie_p $supply_x $supply_width $ties_p
 
 finish_tracks
 
@@ -300,15 +364,15 @@ proc port_on {net channel x {layer metal3}} {
 foreach bit $bits x $bit_x {
     port_on trim$bit trims [expr {$x - 0.7}]
 }
-port_on inp sink -19.0
-port_on inn sink -20.0
+port_on inp sink [lane -1 2]
+port_on inn sink [lane 1 2]
 port_on outp mirrors $x12c
 port_on outn mirrors $x11c
 foreach {net channel} {vcmc output_gates vcasn output_gates vcasp output_gates ncas switch_gates nbias switch_gates} {
     port_on $net $channel [lindex [dict get $tracks "$net [track_of $channel $net]"] 0]
 }
 foreach {net ties x} [list vss $ties_n [expr {-$supply_x}] vdd $ties_p $supply_x] {
-    set y [track_of [lindex $ties end] [expr {$net eq "vss" ? "tie_n" : "tie_p"}]]
+    set y [tcl::mathfunc::min {*}$ties]
     pin $net metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
