@@ -118,7 +118,12 @@ foreach name {R3 R4} input {inp inn} xs [list [dict get $chains A] [lreverse [di
     lappend up_nodes $ups
     lappend down_nodes $downs
 }
-channel sink [list vrep n17 tie_n {inp inn} s {*}$up_nodes]
+# the chain tracks lie between two tie strips above the row as they do below it, so each node of R3
+# sees the same neighbours as its partner in R4
+channel sink [list vrep n17 {inp inn} s tie_n {*}$up_nodes tie_n/2]
+foreach x [list [lindex $column_x 0] [lindex $column_x end]] {
+    reach tie_n [track_of sink tie_n/2] $x
+}
 row n up sink sense_bottom $resistors
 
 # input pair M1/M2 and replicas M15/M16 in one array of 5u/0.5u units. The second row is the first
