@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 SEQUENCER_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules pictures area model test run mismatch crossings flow seq_bench seq_reset clean
+.PHONY: all netlists layout rules pictures area model test run mismatch cm_step crossings flow seq_bench seq_reset clean
 
 all: netlists
 
@@ -110,6 +110,12 @@ mismatch: netlists
 		--out build/mismatch/offset 2>&1 | tee build/mismatch/offset.log
 	signoff sim benches/mismatch.toml sfdr --corner tt --samples 10 --schematic -j $(MISMATCH_JOBS) \
 		--out build/mismatch/sfdr 2>&1 | tee build/mismatch/sfdr.log
+
+# outside CI: a 40 mV step of the input common mode at tt, on the extracted ota and on the schematic
+cm_step: netlists $(JOINED)
+	@mkdir -p build/cm_step
+	signoff sim benches/cm_step.toml cm_step --corner tt -j 1 --out build/cm_step/extracted 2>&1 | tee build/cm_step/extracted.log
+	signoff sim benches/cm_step.toml cm_step --corner tt -j 1 --schematic --out build/cm_step/schematic 2>&1 | tee build/cm_step/schematic.log
 
 # outside CI: every block's shortest bench at the corner crossings
 crossings: netlists $(JOINED)

@@ -17,9 +17,11 @@ rt5 t5 0 1k
 et6 t6s 0 vol='v(vdd)'
 rt6 t6s t6 1k
 
-* differential input vd about the vocm pin, 50 ohm per side
-ep inps 0 vol='v(vocm) + v(vd)/2'
-en inns 0 vol='v(vocm) - v(vd)/2'
+* differential input vd about the vocm pin, 50 ohm per side. A deck can shift the input common
+* mode by driving a current into vcm, which is 1 ohm to ground
+ep inps 0 vol='v(vocm) + v(vcm) + v(vd)/2'
+en inns 0 vol='v(vocm) + v(vcm) - v(vd)/2'
+rcm vcm 0 1
 rp inps inp 50
 rn inns inn 50
 

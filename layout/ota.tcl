@@ -259,7 +259,7 @@ set right [lreverse [lmap x $left {expr {-$x}}]]
 lassign $left x12c xc2 x12 x6
 lassign $right x5 x11 xc1 x11c
 # a and b sit a track apart where they run side by side, to keep their coupling low
-channel sinks {{a b} {} {b/2 a/2} tie_n {x12 x11} {outp outn} {m8 m7}}
+channel sinks {{a b} {} {b/2 a/2} {} tie_n {x12 x11} {outp outn} {m8 m7}}
 row n down sinks output_gates [list \
     [list mos M6 sg13_lv_nmos $x6 2 $mirror_in_length $mirror_in [facing $x6 $mirror_in {d m8 s tie_n g b/2}]] \
     [list mos M12 sg13_lv_nmos $x12 2 $pull_down_length $pull_down [facing $x12 $pull_down {d x12 s tie_n g a}]] \
@@ -277,7 +277,7 @@ set left [pack $output_widths 0.8 [expr {-($half_width / 2.0 + 0.6)}]]
 set right [lreverse [lmap x $left {expr {-$x}}]]
 lassign $left x10c x10 x8
 lassign $right x7 x9 x9c
-channel output_gates {{a b} vcmc {b/2 a/2} vcasn {m8 m7} vcasp}
+channel output_gates {{a b} vcmc {b/2 a/2} {} vcasn {m8 m7} vcasp}
 row p up output_gates mirrors [list \
     [list mos M8 sg13_lv_pmos $x8 2 $mirror_length $mirror_diode [facing $x8 $mirror_diode {d m8 s tie_p g m8}]] \
     [list mos M10 sg13_lv_pmos $x10 2 $mirror_length $mirror_out [facing $x10 $mirror_out {d x10 s tie_p g m8}]] \
@@ -294,11 +294,13 @@ rect nwell [expr {-$supply_x + 1.0}] $well_bottom [expr {$supply_x - 1.0}] $well
 # links between channels on metal4. Whatever crosses the array runs in lanes beside it, each net
 # of a pair mirrored about the centre, and s and vrep on both sides
 set lane_x [expr {[lindex $unit_x end] + [mos_width $unit_width $unit_length 1] / 2.0 + 1.2}]
-proc lane {side k} {
-    global lane_x
-    return [expr {$side * ($lane_x + 0.8 * $k)}]
+set lane_offsets {s 0 shield 0.8 input 1.6 shield/2 2.4 vrep 3.2 a 4.8 trim 6.4 a/2 12.8}
+proc lane {side name {k 0}} {
+    global lane_x lane_offsets
+    return [expr {$side * ($lane_x + [dict get $lane_offsets $name] + 0.8 * $k)}]
 }
-# lanes from the array outwards: s, a tie, the input, a tie, vrep, a or b, the trim gates, then b or a.
+# lanes from the array outwards: s, a tie, the input, a tie, vrep, a or b, the trim gates, then b or a,
+# with a free lane on each side of a and b.
 # The ties shield the inputs beside the array only, since their vias would meet the resistor heads
 foreach bit $bits x $bit_x {
     link trim$bit [expr {$x - 0.7}] trims switch_gates
@@ -308,34 +310,34 @@ foreach bit $bits x $bit_x {
     foreach net [list g15_$bit g16_$bit] side {-1 1} {
         set from switch
         foreach to $gate_channels {
-            link $net [lane $side [expr {6 + $bit}]] $from $to
+            link $net [lane $side trim $bit] $from $to
             set from $to
         }
     }
 }
 foreach side {-1 1} input {inp inn} {
-    foreach {net lane from to} [list s 0 sink sense_bottom s 0 sense_bottom pair_gates \
-            $input 2 sink sense_bottom $input 2 sense_bottom pair_gates \
-            tie_p 1 sense_bottom pair_gates tie_p 3 sense_bottom pair_gates] {
+    foreach {net lane from to} [list s s sink sense_bottom s s sense_bottom pair_gates \
+            $input input sink sense_bottom $input input sense_bottom pair_gates \
+            tie_p shield sense_bottom pair_gates tie_p shield/2 sense_bottom pair_gates] {
         link $net [lane $side $lane] $from $to
     }
     set from switch
     foreach to {sink sense_bottom pair pair_gates} {
-        link vrep [lane $side 4] $from $to
+        link vrep [lane $side vrep] $from $to
         set from $to
     }
 }
 # inn lands a track higher than inp in the lower gate channel, so its link runs on to the depth of
 # inp's and both pass the same length of shield
-vwire metal4 [lane 1 2] [track_of pair_gates inn] [track_of pair_gates inp] 0.3
+vwire metal4 [lane 1 input] [track_of pair_gates inn] [track_of pair_gates inp] 0.3
 foreach net {a b} side {-1 1} {
     set from pair
     foreach to {trim_top trim_bottom sinks output_gates} {
-        link $net [lane $side 5] $from $to
+        link $net [lane $side a] $from $to
         set from $to
     }
-    link $net [lane [expr {-$side}] 13] pair sinks $net/2
-    link $net/2 [lane [expr {-$side}] 13] sinks output_gates
+    link $net [lane [expr {-$side}] a/2] pair sinks $net/2
+    link $net/2 [lane [expr {-$side}] a/2] sinks output_gates
 }
 link outp $x12c sinks mirrors
 link outn $x11c sinks mirrors
@@ -369,8 +371,8 @@ proc port_on {net channel x {layer metal3}} {
 foreach bit $bits x $bit_x {
     port_on trim$bit trims [expr {$x - 0.7}]
 }
-port_on inp sink [lane -1 2]
-port_on inn sink [lane 1 2]
+port_on inp sink [lane -1 input]
+port_on inn sink [lane 1 input]
 port_on outp mirrors $x12c
 port_on outn mirrors $x11c
 foreach {net channel} {vcmc output_gates vcasn output_gates vcasp output_gates ncas switch_gates nbias switch_gates} {
