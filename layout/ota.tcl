@@ -294,13 +294,13 @@ rect nwell [expr {-$supply_x + 1.0}] $well_bottom [expr {$supply_x - 1.0}] $well
 # links between channels on metal4. Whatever crosses the array runs in lanes beside it, each net
 # of a pair mirrored about the centre, and s and vrep on both sides
 set lane_x [expr {[lindex $unit_x end] + [mos_width $unit_width $unit_length 1] / 2.0 + 1.2}]
-set lane_offsets {s 0 shield 0.8 input 1.6 shield/2 2.4 vrep 3.2 a 4.8 trim 6.4 a/2 12.8}
+set lane_offsets {s 0 shield 0.8 input 1.6 shield/2 2.4 vrep 3.2 a 4.8 trim 6.4}
 proc lane {side name {k 0}} {
     global lane_x lane_offsets
     return [expr {$side * ($lane_x + [dict get $lane_offsets $name] + 0.8 * $k)}]
 }
-# lanes from the array outwards: s, a tie, the input, a tie, vrep, a or b, the trim gates, then b or a,
-# with a free lane on each side of a and b.
+# lanes from the array outwards: s, a tie, the input, a tie, vrep, a or b with a free lane on each
+# side, and the trim gates.
 # The ties shield the inputs beside the array only, since their vias would meet the resistor heads
 foreach bit $bits x $bit_x {
     link trim$bit [expr {$x - 0.7}] trims switch_gates
@@ -336,8 +336,32 @@ foreach net {a b} side {-1 1} {
         link $net [lane $side a] $from $to
         set from $to
     }
-    link $net [lane [expr {-$side}] a/2] pair sinks $net/2
-    link $net/2 [lane [expr {-$side}] a/2] sinks output_gates
+}
+
+# below the trim, a and b each take the upper track on their own side and the lower one on the other,
+# and change over at the centre, a on metal4 and b on metal5 above it
+proc crossover {channel a_x b_x} {
+    set upper [track_of $channel a]
+    set lower [track_of $channel a/2]
+    set middle [expr {($upper + $lower) / 2.0}]
+    foreach {x y} [list [expr {-$a_x}] $upper $a_x $lower] {
+        stack $x $y 3 4
+        reach a $y $x
+    }
+    vwire metal4 [expr {-$a_x}] $upper $middle
+    hwire metal4 $middle [expr {-$a_x}] $a_x
+    vwire metal4 $a_x $middle $lower
+    foreach {x y} [list [expr {-$b_x}] $lower $b_x $upper] {
+        stack $x $y 3 5
+        reach b $y $x
+    }
+    vwire metal5 [expr {-$b_x}] $lower $middle
+    hwire metal5 $middle [expr {-$b_x}] $b_x
+    vwire metal5 $b_x $middle $upper
+}
+set load_x [lmap letter $sink_pattern x $sink_x {expr {$letter in {R1 R2} ? abs($x) : [continue]}}]
+foreach channel {sinks output_gates} {
+    crossover $channel [tcl::mathfunc::max {*}$load_x] [tcl::mathfunc::min {*}$load_x]
 }
 link outp $x12c sinks mirrors
 link outn $x11c sinks mirrors
