@@ -38,12 +38,13 @@ OTAs" (Sabour, Ramezan Pour and Yavari, section III). Every device is sg13_lv, f
 The core, `ota` and `cmfb`, is drawn by short Magic Tcl scripts that place the kit's devices from
 Magic's generators and draw straight wires. `layout/common.tcl` holds their shared steps: a row of
 devices between two channels of metal3 tracks, each terminal climbing on metal2 to the track that
-the script assigns to its net, and metal4 links between channels. The scripts name every track and
-link by hand. No GDS is committed, and `make layout` writes it to `build/layout`.
+the script assigns to its net, metal4 links between channels, and the wide supply straps with a via
+array at each tie strip. The scripts name every track and link by hand. No GDS is committed, and
+`make layout` writes it to `build/layout`.
 
 | Cell | Area | Matching |
 |---|---|---|
-| `ota` | 16125 um² | M1, M2, M15 and M16 are one common-centroid array of 5u/0.5u units (two rows of `ABCDDCBAABCDDCBA`) with a dummy at each end, and M13 and M14 are the outer units of those rows. M3/M4 are interdigitated in ABBA groups with dummies, R1/R2 sit between them, and R3/R4 are 32 interleaved 30 um segments each with dummies. The trim's code and complement halves mirror each other about the centre |
+| `ota` | 16932 um² | M1, M2, M15 and M16 are one array of 5u/0.5u units in two rows, the second being the first reversed, so every device has its centroid at the centre of the array and the same spread. M13 and M14 take the row ends crosswise, outside the dummies. M3/M4 are in ABBA groups on the left and BAAB on the right with transistor dummies, R1/R2 are two ABBA units each between them, and R3/R4 are 32 segments each in ABBA and BAAB groups with dummies. Each net of a differential pair is drawn as the mirror image of the other, and the metal4 links run in lanes beside the array. The trim's code and complement halves mirror each other about the centre |
 | `cmfb` | 1204 um² | CR1, CC1, CC2 and CR2 are placed mirror-symmetric about the centre, so each pair sees the same surroundings |
 
 ![ota layout](doc/ota_layout.png)
