@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 SEQUENCER_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules pictures area model test run mismatch crossings flow seq_bench seq_reset clean
+.PHONY: all netlists layout rules pairs pictures area model test run mismatch crossings flow seq_bench seq_reset clean
 
 all: netlists
 
@@ -35,6 +35,16 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
+# wiring capacitance of every differential pair of the drawn cells, side against side
+OTA_PAIRS := --pair inp,inn --pair a,b --pair outp,outn --pair x9,x10 --pair x11,x12 --pair m7,m8 \
+	--chain inp,inn,s --victim vrep
+CMFB_PAIRS := --pair outp,outn --pair r1b,r2b --pair r1t,r2t --victim vcmc --victim vocm --victim vcmref
+pairs: layout
+	signoff extract signoff/ota.toml ota
+	signoff extract signoff/cmfb.toml cmfb
+	python3 -m measure.pairs build/extracted/ota.spice $(OTA_PAIRS)
+	python3 -m measure.pairs build/extracted/cmfb.spice $(CMFB_PAIRS)
 
 # the ota's fingers joined into the schematic's devices, for the whole-circuit benches
 JOINED := build/extracted/ota_joined.spice
@@ -91,6 +101,7 @@ model:
 test: netlists layout $(JOINED) $(COSIM) model
 	python3 -m pytest -q tests
 	$(MAKE) rules
+	$(MAKE) pairs
 	signoff run signoff/cmfb.toml
 	signoff run signoff/ota.toml
 	signoff run signoff/hokamp.toml

@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 
+SUFFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
+            ("k", 1e3), ("g", 1e9), ("t", 1e12))
+
+
 class MeasureError(Exception):
     pass
 
@@ -54,6 +58,32 @@ def number(text, where):
     if not math.isfinite(value):
         raise MeasureError(f"{where}: {text} is not a finite number")
     return value
+
+
+def spice_number(text, params=None):
+    """Value of a SPICE number such as 25.1n or 1meg, or of {name} from params."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        name = text[1:-1].strip().lower()
+        if params is None or name not in params:
+            raise MeasureError(f"{text} names no known parameter")
+        return float(params[name])
+    lower = text.lower()
+    for suffix, scale in SUFFIXES:
+        if lower.endswith(suffix):
+            return number(text[:-len(suffix)], f"SPICE number {text!r}") * scale
+    return number(text, f"SPICE number {text!r}")
+
+
+def joined_lines(text):
+    """Deck lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def read_waveform(path, minimum_rows=2):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from measure.common import MeasureError, Parser, number, read_waveform, report, split_list
+from measure.common import MeasureError, Parser, joined_lines, number, read_waveform, report, spice_number, split_list
 from measure.sfdr import analyse
 from measure.step import crossing, steepest_slope
 from measure.trim import run_deck
@@ -16,8 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
-SUFFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
-            ("k", 1e3), ("g", 1e9), ("t", 1e12))
 
 # the hold sequence of the model runs
 READ_DELAY = 22e-9
@@ -31,32 +29,6 @@ OFFSETS = (-0.06, 0.0005, 241)
 
 
 # deck text
-
-def spice_number(text, params=None):
-    """Value of a SPICE number such as 25.1n or 1meg, or of {name} from params."""
-    text = text.strip()
-    if text.startswith("{") and text.endswith("}"):
-        name = text[1:-1].strip().lower()
-        if params is None or name not in params:
-            raise MeasureError(f"{text} names no known parameter")
-        return float(params[name])
-    lower = text.lower()
-    for suffix, scale in SUFFIXES:
-        if lower.endswith(suffix):
-            return number(text[:-len(suffix)], f"SPICE number {text!r}") * scale
-    return number(text, f"SPICE number {text!r}")
-
-
-def joined_lines(text):
-    """Deck lines with their + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def pwl_points(text, source, params):
     """[(time, value)] of the pwl of an independent source of a deck."""
