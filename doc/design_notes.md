@@ -479,3 +479,103 @@ The two netlists agree to every printed digit. On the joined netlist the phase m
 loop is now 64.03 degrees at tt, 66.43 at ss_hot, 60.27 at ss_cold and 61.93 at ff_cold (`loop_ac`,
 ota and cmfb extracted), against 65.66, 67.97, 62.07 and 63.63 on the old joined netlist. The row
 (at least 60 degrees) is still met at every corner, but with 0.27 degrees to spare at ss_cold.
+
+## Ota redrawn for symmetry
+
+The layout review of the ota found the input pair and the first-stage outputs loaded unequally by
+the wiring, the array's devices with equal centroids but unequal spreads, M13 and M14 each in one
+row, R1/R2 and R3/R4 interleaved without common centroids, metal4 links over the array and one
+0.3 um strap with single vias for the supply. `layout/ota.tcl` now draws every differential net as
+the mirror image of its partner.
+
+- The array's first row is `C A B D B D C A B D C A C A B D` (A to D are M1, M2, M15 and M16), whose
+  right half is the left half mirrored with M1 and M2, M15 and M16 exchanged. The second row is the
+  first reversed, and its units face the other way so that no drain of one row climbs past a drain
+  of the other. Every device has its centroid at the centre of the array in both directions and a
+  mean x² of 75.1 um² (formerly 99.9, 78.6, 64.5 and 57.4 um²). M13 and M14 each have one unit at an
+  end of each row, crosswise.
+- Each input lies next to its row in one gate channel and two tracks out in the other, in the order
+  `inp vrep inn` seen from the first row and `inn vrep inp` from the second, with s and a tie strip
+  beyond. The two inputs meet the resistors at opposite ends of one shared track.
+- R3 and R4 are 32 segments each in ABBA and BAAB groups, with R3 running left to right and R4 right
+  to left, so each chain node faces its partner across the centre. Their tracks lie between two tie
+  strips above the row as below it.
+- M3/M4 are in ABBA groups on the left and BAAB on the right, with transistor dummies at both ends of
+  each side. R1 and R2 are two 0.5 um units each in parallel, placed R1 R2 R2 R1 between resistor
+  dummies. Below the trim, a and b each take the upper track on their own side and the lower one on
+  the other, and change over at the centre of the sinks and output-gate channels, a on metal4 and
+  b on metal5 above it.
+- Every metal4 link that used to cross the array (the trim gates, a, b, vrep and the inputs) runs in
+  lanes beside it, each net mirrored about the centre and vrep and s on both sides. Well-tie links
+  run on both sides of each input lane between the two gate channels. No metal4 lies over any gate of the
+  array (formerly 3.0 um² over M1 and 4.4 um² over M2).
+- The supplies come down 2.4 um metal4 straps, with five cuts in each of via1, via2 and via3 at each
+  of the six substrate and eight well tie strips.
+
+The pair check (`make pairs`, `measure/pairs.py`) on the extracted ota of commit c0d0e1c finds all
+74 comparisons equal, against 7 unequal on the layout of commit b612502.
+
+| Pair | Before | After | Unit |
+|---|---|---|---|
+| inp / inn | 30.62 / 33.76 | 32.61 / 32.48 | fF |
+| inp / inn to vrep | 0.84 / 6.65 | 10.02 / 10.03 | fF |
+| inp to inn | 13.66 | 0.74 | fF |
+| a / b | 82.97 / 89.71 | 88.31 / 87.90 | fF |
+| a / b to vrep | 5.43 / 4.81 | 5.82 / 5.82 | fF |
+| x11 / x12 | 28.97 / 29.22 | 29.07 / 29.07 | fF |
+| worst R3/R4 chain node | 0.33 apart | 0.19 apart | fF |
+
+Each input now carries 10 fF to vrep on each side instead of 0.8 and 6.7 fF, and its coupling to the
+other input fell from 13.7 to 0.7 fF, which lowers the differential load on the summing nodes. The
+cell grew from 16125 to 16932 um². `signoff run signoff/ota.toml` ends SIGNOFF PASS (DRC, LVS, and
+an open-loop gain of 50.48, 48.12 and 52.39 dB at tt, ss_hot and ff_cold), and its fault,
+`tests/faults/ota_array_unit.patch`, which now changes the last M16 column of the pattern to M15, is
+caught by LVS. `make rules` is clean on both cells.
+
+On the redrawn extracted ota (`signoff sim`, commit c2a118b, ota joined and cmfb extracted) the
+hold loop has 63.76 degrees of phase margin at tt, 66.18 at ss_hot, 60.03 at ss_cold and 61.64 at
+ff_cold (`loop_ac`), against 64.03, 66.43, 60.27 and 61.93 on the old layout. The step bench gives
+242.26 and 241.95 V/us and a settling error of 0.0399% at ss_hot, and 361.2 and 360.3 V/us and
+0.0335% at ss_cold.
+
+### Common-mode step
+
+`benches/cm_step.sp` (`make cm_step`, outside CI) holds a 0.2 V differential input in the
+whole-circuit bench at tt and raises the input common mode by 40 mV in the hold before the sample
+that ends at 425 ns. It runs the same transient again without the step and prints the change of the
+held differential output at 22 ns into each of the five holds that follow. The fixture,
+`benches/whole_circuit.spice`, now adds v(vcm) to both inputs, where vcm is 1 Ohm to ground and
+carries no current unless a deck drives one. The held value before the step agreed to 0 uV in every
+run. The layouts before and after were built from commits b612502 and c2a118b with the same
+`layout/fingers.py`.
+
+| Hold after the step | 1 | 2 | 3 | 4 | 5 | Unit |
+|---|---|---|---|---|---|---|
+| schematic | 14.9 | 55.0 | 82.5 | 98.1 | 106.4 | uV |
+| extracted, old layout | -76.0 | -35.2 | 3.2 | 26.5 | 38.9 | uV |
+| extracted, redrawn | 28.2 | 65.0 | 98.8 | 120.2 | 132.3 | uV |
+| redrawn less schematic | 13.3 | 10.0 | 16.3 | 22.1 | 25.9 | uV |
+| old layout less schematic | -90.9 | -90.2 | -79.3 | -71.6 | -67.5 | uV |
+
+The layout's own share of the change fell from about 90 uV to 10 to 26 uV per 40 mV step, within the
+design target of 40 uV. The change itself still grows over the holds as R3/R4 settle, and the
+schematic alone reaches 106 uV by the fifth hold, so the total change meets 40 uV only in the first
+hold. That part lies in the circuit, not in the layout, and was not looked into further. Each
+extracted run took about 126 s of CPU and each schematic run 71 s.
+
+## Phase margin below 60 degrees with four links for a and b
+
+The first redrawn ota gave a and b a track on each side of the sinks and output-gate channels and
+joined the two by a second metal4 link of each net, from the array's channel down to the output
+gates. The two nets were equal within 0.6 fF, but each carried about 96 fF against 83 and 90 fF
+before, and the hold loop's phase margin at ss_cold fell to 59.48 degrees (`loop_ac`, redrawn
+extracted ota, commit 8b3470b). The second links are gone, and the two tracks of each net now meet
+through a crossover at the centre of each channel, which brought a and b to 88.3 and 87.9 fF and
+the margin back to 60.03 degrees.
+
+## Drains of the two array rows on one metal2 column
+
+With the second row reversed, a unit of M1 in the first row stood above a unit of M2 in the second at
+the same x, and their drains climbed on one metal2 column to a and to b, which the track check of
+`layout/common.tcl` refused ("metal2 wires of b and a collide"). The units of the second row now
+face the other way, so their drains climb from the other contact.
