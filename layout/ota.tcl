@@ -344,20 +344,15 @@ proc crossover {channel a_x b_x} {
     set upper [track_of $channel a]
     set lower [track_of $channel a/2]
     set middle [expr {($upper + $lower) / 2.0}]
-    foreach {x y} [list [expr {-$a_x}] $upper $a_x $lower] {
-        stack $x $y 3 4
-        reach a $y $x
+    foreach {net x from to top} [list a $a_x $upper $lower 4 b $b_x $lower $upper 5] {
+        foreach {point y} [list [expr {-$x}] $from $x $to] {
+            stack $point $y 3 $top
+            reach $net $y $point
+        }
+        vwire metal$top [expr {-$x}] $from $middle
+        hwire metal$top $middle [expr {-$x}] $x
+        vwire metal$top $x $middle $to
     }
-    vwire metal4 [expr {-$a_x}] $upper $middle
-    hwire metal4 $middle [expr {-$a_x}] $a_x
-    vwire metal4 $a_x $middle $lower
-    foreach {x y} [list [expr {-$b_x}] $lower $b_x $upper] {
-        stack $x $y 3 5
-        reach b $y $x
-    }
-    vwire metal5 [expr {-$b_x}] $lower $middle
-    hwire metal5 $middle [expr {-$b_x}] $b_x
-    vwire metal5 $b_x $middle $upper
 }
 set load_x [lmap letter $sink_pattern x $sink_x {expr {$letter in {R1 R2} ? abs($x) : [continue]}}]
 foreach channel {sinks output_gates} {
