@@ -215,6 +215,9 @@ if {$sink_fingers % 4} {
     error "M3 and M4 need a multiple of 4 fingers for their groups, not $sink_fingers"
 }
 set load_unit [expr {double($load_width) / $load_units}]
+if {$load_unit < 0.5} {
+    error "R1 and R2 in $load_units units would be $load_unit um wide, under the kit's 0.5 um"
+}
 set groups [lrepeat [expr {$sink_fingers / 4}] A B B A]
 set loads [concat [lrepeat [expr {$load_units / 2}] R1 R2] [lrepeat [expr {$load_units / 2}] R2 R1]]
 set sink_pattern [list X {*}$groups X RX {*}$loads RX X {*}[string map {A B B A} $groups] X]
@@ -300,8 +303,8 @@ proc lane {side name {k 0}} {
     return [expr {$side * ($lane_x + [dict get $lane_offsets $name] + 0.8 * $k)}]
 }
 # lanes from the array outwards: s, a tie, the input, a tie, vrep, a or b with a free lane on each
-# side, and the trim gates.
-# The ties shield the inputs beside the array only, since their vias would meet the resistor heads
+# side, then the trim gates. The ties run only beside the array, since their vias would meet the
+# resistor heads above it
 foreach bit $bits x $bit_x {
     link trim$bit [expr {$x - 0.7}] trims switch_gates
     link trimb$bit [expr {$x + 0.7}] trims switch
