@@ -530,7 +530,10 @@ other input fell from 13.7 to 0.7 fF, which lowers the differential load on the 
 cell grew from 16125 to 16932 um². `signoff run signoff/ota.toml` ends SIGNOFF PASS (DRC, LVS, and
 an open-loop gain of 50.48, 48.12 and 52.39 dB at tt, ss_hot and ff_cold), and its fault,
 `tests/faults/ota_array_unit.patch`, which now changes the last M16 column of the pattern to M15, is
-caught by LVS. `make rules` is clean on both cells.
+caught by LVS. `tests/faults/one_unit_m14.patch` now turns the second unit of M14, at the left end
+of the second row, into a dummy, and under it the booster bench at tt reads an inversion gain of
+-1.315 V/V (`signoff sim`, a copy of commit 8289a4a with the patch applied), against -0.971 V/V
+without it. `make rules` is clean on both cells.
 
 On the redrawn extracted ota (`signoff sim`, commit c2a118b, ota joined and cmfb extracted) the
 hold loop has 63.76 degrees of phase margin at tt, 66.18 at ss_hot, 60.03 at ss_cold and 61.64 at
