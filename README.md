@@ -45,7 +45,7 @@ array at each tie strip. The scripts name every track and link by hand. No GDS i
 | Cell | Area | Matching |
 |---|---|---|
 | `ota` | 16932 um² | M1, M2, M15 and M16 are one array of 5u/0.5u units in two rows, the second being the first reversed, so every device has its centroid at the centre of the array and the same spread. M13 and M14 take the row ends crosswise, outside the dummies. M3/M4 are in ABBA groups on the left and BAAB on the right with transistor dummies, R1/R2 are two ABBA units each between them, and R3/R4 are 32 segments each in ABBA and BAAB groups with dummies. Each net of a differential pair is drawn as the mirror image of the other, and the metal4 links run in lanes beside the array. The trim's code and complement halves mirror each other about the centre |
-| `cmfb` | 1204 um² | CR1, CC1, CC2 and CR2 are placed mirror-symmetric about the centre, so each pair sees the same surroundings |
+| `cmfb` | 1910 um² | CC1, CR1, CR2 and CC2 stand in one row in that order, so both pairs have their centroid at the centre and each capacitor sees the same neighbours as its partner. A sense-sized dummy on vss closes each end. The shared tracks and rails run from edge to edge, so that the tracks of each side have the same neighbours |
 
 ![ota layout](doc/ota_layout.png)
 
@@ -58,6 +58,11 @@ instances of their own, for their own mismatch draws. That joined netlist is the
 of the ota cell, and the sign-off holds it to the schematic and to Magic's capacitance.
 `layout/rules.py` measures two kit rules of its own on every drawn cell, LU.b (20 um from any N+
 area outside a well to a substrate tie) and the spacing beside wide metal.
+`measure/pairs.py` reads each extracted cell and compares the wiring capacitance of the two nets of
+every differential pair, and of each net to vrep or to the CMFB's references, and `make pairs` fails
+where a pair differs by more than 1% or 0.3 fF, whichever is larger. The pairs are inp/inn, a/b,
+outp/outn, x9/x10, x11/x12, m7/m8 and the inner nodes of the R3/R4 chains in the ota, and outp/outn,
+r1b/r2b and r1t/r2t in the cmfb.
 
 ## Pins
 
@@ -158,8 +163,9 @@ the pending list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make run` | netlists and draws the cells, and simulates the whole circuit at tt, printing each held sample against its sampled input |
-| `make test` | netlists and draws the cells, builds the sequencer's d_cosim library, builds and lints the model, runs the measurement, layout and logic tests and the project's own rule check, then `signoff run` on `signoff/cmfb.toml`, `signoff/ota.toml` and `signoff/hokamp.toml` |
+| `make test` | netlists and draws the cells, builds the sequencer's d_cosim library, builds and lints the model, runs the measurement, layout and logic tests, the project's own rule check and the pair check, then `signoff run` on `signoff/cmfb.toml`, `signoff/ota.toml` and `signoff/hokamp.toml` |
 | `make layout` | runs the Magic scripts into `build/layout` |
+| `make pairs` | extracts the ota and the cmfb and compares the wiring capacitance of each differential pair |
 | `make pictures` | renders `doc/ota_layout.png` and `doc/cmfb_layout.png` from the drawn cells and `doc/sequencer_layout.png` from the routed sequencer, and plots the step response and the CMRR over the mismatch samples from the last sign-off run in `build/signoff/hokamp` |
 | `make area` | the drawn cells' outlines and the other blocks estimated from their devices, into `build/area/table.md` |
 | `make flow` | the sequencer through the OpenROAD flow into `build/flow`, with its violations and slack at the slow and fast corners |
@@ -167,6 +173,7 @@ the pending list in `signoff/pending`.
 | `make crossings` | outside CI, every block's shortest bench at the corner crossings (`doc/crossings.md`) |
 | `make seq_bench` | the sequencer's self-checking testbench around the real-number model, in Icarus |
 | `make seq_reset` | the sequencer's reset test in Icarus |
+| `make cm_step` | outside CI, a 40 mV step of the input common mode at tt on the extracted ota and on the schematic |
 | `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |
 
 `bash .ci/run` installs what the tests use and runs `make test`. The run of commit d5d658d took 22 min 3 s on 8 cores.
