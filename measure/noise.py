@@ -14,7 +14,7 @@ GROUPS = ("m3_m4", "m15_m16", "m1_m2", "m7_m10", "r1_r2", "rest")
 
 
 def read_raw(path):
-    """Names and a points-by-variables array of a real ngspice raw file, binary or ascii."""
+    """Names and a points-by-variables array of a real, binary ngspice raw file."""
     path = Path(path)
     try:
         content = path.read_bytes()
@@ -23,11 +23,9 @@ def read_raw(path):
     except OSError as error:
         raise MeasureError(f"{path} cannot be read ({error.strerror})") from None
 
-    binary = content.find(b"\nBinary:\n")
-    values = content.find(b"\nValues:\n")
-    marker = binary if binary >= 0 else values
+    marker = content.find(b"\nBinary:\n")
     if marker < 0:
-        raise MeasureError(f"{path} is not an ngspice raw file")
+        raise MeasureError(f"{path} is not a binary ngspice raw file")
     header = content[:marker].decode(errors="replace").splitlines()
     fields = {}
     names = []
@@ -54,19 +52,10 @@ def read_raw(path):
     if len(names) != count:
         raise MeasureError(f"{path} names {len(names)} variables for {count}")
 
-    if binary >= 0:
-        body = content[marker + len(b"\nBinary:\n"):]
-        if len(body) != 8 * count * points:
-            raise MeasureError(f"{path} holds {len(body)} bytes for {points} points of {count} variables")
-        data = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    else:
-        words = content[marker + len(b"\nValues:\n"):].split()
-        if len(words) != (count + 1) * points:
-            raise MeasureError(f"{path} holds {len(words)} values for {points} points of {count} variables")
-        try:
-            data = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
-        except ValueError:
-            raise MeasureError(f"{path} has a value that is not a number") from None
+    body = content[marker + len(b"\nBinary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path} holds {len(body)} bytes for {points} points of {count} variables")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
     if points < 2:
         raise MeasureError(f"{path} has {points} points")
     if not np.all(np.isfinite(data)):

@@ -84,27 +84,44 @@ mismatch samples.
 ### Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of
-the held output is an estimate. The `noise` bench runs `.noise` on the OTA in its hold
-configuration (Cs across the OTA, the output switches on, the CMFB caps and the latch as loads) and
-integrates the differential output noise from 1 MHz to 10 GHz (`hold_uv`). Below 1 MHz the static
-run opens the loop through R3/R4, with a time constant of about 90 us that a 25 ns hold never sees,
-so flicker noise below 1 MHz is left out. The sampled charge adds 2kT/Cs with Cs = 1 pF (`ktc_uv`),
-and the two add in power (`total_uv`). All figures are rms and differential.
+the held output is an estimate from `.noise` plus kT/C. The `noise` bench takes the OTA's
+input-referred density from a `.noise` run of an open-loop copy of the OTA on the same bias, flicker
+noise included, and shapes it by the closed-loop response of the hold loop, A/(1 + A·β). The OTA
+gain A is the hold loop's Tian loop gain divided by the ratio of top plates to outputs, so it carries
+the hold-phase loads. The static hold loop itself cannot be integrated below about 300 kHz, because
+R3 + R4 then short the top plates across Cs and open the loop, which the reset of every sample never
+lets happen. β is the real part of the inverse of that ratio, which the R3/R4 leak does not move,
+and Cs is measured on a sampler instance at the same corner. The OTA part is integrated from 1 kHz to
+10 GHz (`ota_uv`), the sampled charge adds 2kT/(β·Cs) (`ktc_uv`), and the two add in power
+(`total_uv`). All figures are rms and differential. `measure/noise.py` also splits the OTA part by
+device group, which it finds by connection, so that the schematic and the extracted netlist group
+alike.
 
-The bench has no row, so `signoff run` does not run it. The figures below are from
-`signoff sim signoff/hokamp.toml noise --corner C` on commit af4137a, whose netlists and noise deck
-are those of the run above, with the ota and the cmfb extracted and the other blocks on their
-schematics.
+The row `noise` holds the total to at most 340 uV at tt, and the stretch row `noise_corners` prints
+it at every corner. The figures below are from `signoff sim signoff/hokamp.toml noise --corner C` of
+commit 006a213, with the ota and the cmfb extracted and the other blocks on their schematics.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| OTA in hold, 1 MHz to 10 GHz (`hold_uv`) | 349.5 uV | 360.9 uV | 313.7 uV | 340.2 uV |
-| sampled 2kT/Cs (`ktc_uv`) | 91.0 uV | 99.4 uV | 83.6 uV | 83.6 uV |
-| total (`total_uv`) | 361.1 uV | 374.3 uV | 324.6 uV | 350.4 uV |
-| SNR for a full-scale sine (0.283 V rms) | 57.9 dB | 57.6 dB | 58.8 dB | 58.1 dB |
+| OTA input density at 1 kHz (`density_first_nv`) | 776.6 nV/√Hz | 911.0 nV/√Hz | 679.2 nV/√Hz | 669.2 nV/√Hz |
+| feedback factor (`beta`) | 0.7814 | 0.8006 | 0.7954 | 0.7591 |
+| Cs (`cs_pf`) | 0.9995 pF | 1.0992 pF | 1.0987 pF | 0.9000 pF |
+| OTA in hold, 1 kHz to 10 GHz (`ota_uv`) | 362.4 uV | 374.9 uV | 323.7 uV | 352.0 uV |
+| sampled 2kT/(β·Cs) (`ktc_uv`) | 103.0 uV | 106.0 uV | 89.4 uV | 101.2 uV |
+| total (`total_uv`) | 376.7 uV | 389.6 uV | 335.8 uV | 366.2 uV |
+| SNR for a full-scale sine (0.283 V rms) | 57.5 dB | 57.2 dB | 58.5 dB | 57.8 dB |
 
-The OTA in hold dominates, and the total lies above the design budget of 200 to 280 uV. The
-split of the OTA's noise among its devices was not examined.
+The total misses the 340 uV row at tt by 37 uV, and the row stands on the pending list. The OTA
+part splits among its devices as follows (each group's share of `ota_uv`, rms, from the same runs).
+
+| Group | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| M3/M4 sinks (`ota_m3_m4_uv`) | 202.7 uV | 205.8 uV | 189.5 uV | 199.2 uV |
+| M15/M16 with the trim replicas (`ota_m15_m16_uv`) | 160.1 uV | 161.8 uV | 146.9 uV | 158.6 uV |
+| M1/M2 input pair (`ota_m1_m2_uv`) | 157.4 uV | 159.6 uV | 144.6 uV | 155.2 uV |
+| M7 to M10 mirrors (`ota_m7_m10_uv`) | 138.0 uV | 153.7 uV | 109.3 uV | 125.7 uV |
+| R1/R2 (`ota_r1_r2_uv`) | 105.5 uV | 108.4 uV | 90.0 uV | 103.0 uV |
+| the rest, bias and cmfb included (`ota_rest_uv`) | 98.3 uV | 105.5 uV | 79.5 uV | 92.5 uV |
 
 ### Offset and CMRR over mismatch
 

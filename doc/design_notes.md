@@ -443,3 +443,15 @@ and shows open-loop noise, which a 25 ns hold after each reset never sees. The d
 from 1 MHz, where the density has flattened, and reads 349 uV at tt; the datasheet says that flicker
 noise below 1 MHz is left out. An explicit `op` ahead of `.noise` also made the noise analysis fail
 to converge, so the deck runs `.noise` first and the `op` for kT/C after it.
+
+## Held output noise over the 340 uV row
+
+Integrated from 1 MHz, the `noise` deck left out about 85 uV of flicker noise and added kT/C as
+2kT/Cs (91 uV) where 2kT/(β·Cs) is 103 uV. The deck now takes the ota's input-referred density from
+an open-loop `.noise` of a copy of the ota, multiplies it by the hold loop's closed-loop response
+A/(1 + A·β), and integrates from 1 kHz. A is the Tian loop gain over the top-plate ratio, which
+removes the R3/R4 leak that opens the static loop below 300 kHz (A reads 50.56 dB at 1 kHz at tt,
+as `ota_ac` does), and β is measured. At tt, ota and cmfb extracted, the total is 376.7 uV against
+the 340 uV row (ota 362.4 uV, kT/C 103.0 uV). The sinks M3/M4 give 202.7 uV of the ota part, M15/M16
+160.1 uV, M1/M2 157.4 uV, M7 to M10 138.0 uV and R1/R2 105.5 uV, so the first stage must be resized
+to meet the row. The row stands on the pending list until then.
