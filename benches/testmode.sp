@@ -1,4 +1,4 @@
-* testmode: the sequencer in d_cosim reads both full-scale steps through the latch, whole circuit
+* testmode: the sequencer in d_cosim reads both full-scale steps through the latch, and the device stress, whole circuit
 .include whole_circuit.spice
 
 * supply ramped from zero
@@ -54,6 +54,11 @@ ethp thps 0 vol='v(centre) + v(threshold)/2'
 ethn thns 0 vol='v(centre) - v(threshold)/2'
 rthp thps thp 1k
 rthn thns thn 1k
+
+.control
+echo $ROOT > stress_root.txt
+.endc
+.include stress_plan.spice
 
 .control
 set num_threads=1
@@ -134,4 +139,5 @@ else
   echo "no pass word: frame lasted $&frame_cycles cycles and done rose $&done_lag s after it fell"
 end
 .endc
+.include stress_peaks.spice
 .end

@@ -125,7 +125,7 @@ def fill(template, header, netlist):
 
 def with_cells(deck, header, netlist):
     """A deck that signoff would run, given the models and cells after its title line."""
-    text = deck.read_text()
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), deck.read_text())
     title, _, rest = text.partition("\n")
     text = f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{rest}"
     return resolved(text, deck.parent)
