@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.common import MeasureError, Parser, positive, report
+from measure.model import joined_lines
 
 # ota devices by their connection, so that resized or extracted netlists group the same way
 INPUTS = {"inp", "inn"}
@@ -97,15 +98,9 @@ def read_cell(path, cell):
     except (OSError, UnicodeDecodeError):
         raise MeasureError(f"{path} cannot be read as a netlist") from None
 
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     devices = {}
     inside = False
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue

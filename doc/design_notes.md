@@ -455,3 +455,29 @@ as `ota_ac` does), and β is measured. At tt, ota and cmfb extracted, the total 
 the 340 uV row (ota 362.4 uV, kT/C 103.0 uV). The sinks M3/M4 give 202.7 uV of the ota part, M15/M16
 160.1 uV, M1/M2 157.4 uV, M7 to M10 138.0 uV and R1/R2 105.5 uV, so the first stage must be resized
 to meet the row. The row stands on the pending list until then.
+
+## Bootstrap cascode drain on the boosted gate
+
+The stress rows read every MOS device of the project's own cells over the step and test sequences.
+The only junction over the kit's 1.6 V is the drain of the cascode M8 of each bootstrap, an n+
+diffusion on the boosted gate whose bulk is the substrate, so it sees the input plus the boost:
+1.90 V at tt in both sequences (step and testmode, ota extracted). The gate discharge path was
+redrawn three times with a PMOS in place of M8, each tried on the block bench
+(`benches/blocks/bootstrap_tb.sp`) at ff_cold, where the present switch reaches 2.04 V on its
+gate, 89.4 Ohm at the top of the input range, 0.155 ns turn-off and 0.6 uV of gate in the off phase.
+
+1. PMOS with its gate on vss and its n-well on the gate. It conducts while the gate is boosted, so
+   the stack node follows the gate to 2.02 V and the n+ junctions move to M9 and M11, and the gate
+   rests at 239 mV in the off phase.
+2. PMOS with its gate and n-well on the top plate. It stays off during the boost, but the top plate
+   is back at vdd in the off phase, so the gate never falls below 1.21 V and the switch stays on.
+3. PMOS with its gate on ph and its n-well on the gate. It conducts during the boost whenever the
+   input exceeds its threshold, and the stack node reaches 2.03 V.
+
+A PMOS can pull the boosted gate only down to one threshold above its own gate, and to stay off
+while the gate is boosted its own gate must be boosted as well. The nodes that are boosted in the on
+phase (the gate and the top plate) are not low in the off phase, so a discharge path of PMOS devices
+needs another boosted node that falls to ground, which has the same problem. An NMOS in the kit's
+isolation box with its p-well on the stack node would hold every junction within 1.6 V, but it keeps
+an n+ junction on the boosted gate, so it was not taken. The bootstrap is unchanged, and both
+junction rows stand on the pending list with their figure.
