@@ -144,6 +144,51 @@ against the line that the bench fits between 200 and 300 ns after the hold edge 
 
 ![step response](step_response.png)
 
+### Device stress
+
+The `step` and `testmode` benches read the peak of every terminal pair of every MOS device of the
+bias, ota, cmfb, bootstrap, sampler and latch cells over their whole transient. The devices are
+taken from the netlist that ngspice runs (217 devices with the ota extracted), so the extracted ota
+is read by its own device names. The clkgen is built of the kit's standard cells and is left out
+(98 devices), as are the two devices of the bench's current mirror. The kit's sg13_lv limits are
+1.5 V from drain to source (model header) and 1.6 V on every terminal pair (MOS parameter library).
+The rows hold Vgs, Vgd and Vds to 1.5 V and Vdb and Vsb to 1.6 V. The figures below are from
+`signoff sim` of commit fc61c7b, ota and cmfb extracted, the other blocks on their schematics.
+
+| Figure | Sequence | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| worst Vgs, Vgd or Vds (`stress_channel_max`) | step | 1.256 V | 1.147 V | 1.171 V | 1.369 V | 1.5 V |
+| worst Vgs, Vgd or Vds (`stress_channel_max`) | test | 1.407 V | 1.265 V | 1.298 V | 1.543 V | 1.5 V |
+| worst Vdb or Vsb (`stress_junction_max`) | step | 1.899 V | 1.742 V | 1.745 V | 2.065 V | 1.6 V |
+| worst Vdb or Vsb (`stress_junction_max`) | test | 1.903 V | 1.743 V | 1.747 V | 2.067 V | 1.6 V |
+| worst Vgb (`stress_vgb_max`) | step | 1.899 V | 1.742 V | 1.745 V | 2.065 V | |
+| worst Vgb (`stress_vgb_max`) | test | 1.903 V | 1.743 V | 1.747 V | 2.067 V | |
+
+Both junction rows are unmet at every corner. The worst junction is the drain of the cascode M8 of
+each bootstrap, an n+ diffusion on the boosted gate whose bulk is the substrate, so it sees the
+input plus the boost. The channel row of the test sequence is unmet at ff_cold, where the stack node
+of the latch's output NOR gates is kicked 0.22 V above the supply and a PMOS of that gate sees
+1.543 V from drain to source. The other devices stay within 1.46 V.
+
+The worst Vgb belongs to M1, M2 and M12 of the bootstraps, whose gates sit on the boosted node. A
+bootstrapped gate exceeds 1.6 V to the bulk only while the switch conducts, with its channel
+inverted, so the oxide then carries the gate-source and gate-drain voltage (at most 1.37 V at
+ff_cold), not the gate-bulk voltage.
+
+Every terminal on a node that rises more than 0.1 V above the supply is listed by the benches in
+`stress.txt` of their run folder. In each of the four bootstraps these are the gate and the top
+plate of the boost capacitor.
+
+| Node | Peak, step, ff_cold | Terminals |
+|---|---|---|
+| `gate` | 2.051 to 2.065 V | M1, M2, M4 and M12 gates, M5 drain (p+ in the n-well on `top`), M8 drain (n+ in the substrate) |
+| `top` | 2.057 to 2.076 V | M4 and M5 sources and their n-well, C1 top plate |
+
+In the test sequence the latch's StrongARM outputs (`outp`, `outn`, 1.461 V at ff_cold) and the stack
+nodes of its two NOR gates (1.543 V) also rise above the supply for a moment. Their terminals are the
+drains of M6 to M11 and the gates of M6 to M9 and of the inverters on `outp`/`outn`, and the inner
+PMOS drain and source of each NOR gate.
+
 ## Test mode
 
 The test sequencer, `rtl/sequencer.sv`, runs on the macro's 20 MHz clock. It steps the hold through

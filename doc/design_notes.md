@@ -481,3 +481,12 @@ needs another boosted node that falls to ground, which has the same problem. An 
 isolation box with its p-well on the stack node would hold every junction within 1.6 V, but it keeps
 an n+ junction on the boosted gate, so it was not taken. The bootstrap is unchanged, and both
 junction rows stand on the pending list with their figure.
+
+## Latch output gates over the drain-source rating at ff_cold
+
+The stress row of the test sequence reads 1.543 V from drain to source on the inner PMOS of one of
+the latch's two output NOR gates (sg13g2_nor2_1) at ff_cold, against 1.5 V (testmode, ota
+extracted, latch on its schematic). The stack node between the two series PMOS devices of each NOR
+gate floats while both are off and is kicked 0.22 V above the 1.32 V supply when the gate inputs
+switch, and the StrongARM outputs rise 0.14 V above the supply at the clock edge. The other corners
+read 1.26 to 1.41 V. No change was tried, and the row stands on the pending list.
