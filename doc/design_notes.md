@@ -461,7 +461,7 @@ to meet the row. The row stands on the pending list until then.
 The stress rows read every MOS device of the project's own cells over the step and test sequences.
 The only junction over the kit's 1.6 V is the drain of the cascode M8 of each bootstrap, an n+
 diffusion on the boosted gate whose bulk is the substrate, so it sees the input plus the boost:
-1.90 V at tt in both sequences (step and testmode, ota extracted). The gate discharge path was
+1.90 V at tt and 2.07 V at ff_cold in both sequences (step and testmode, ota extracted). The gate discharge path was
 redrawn three times with a PMOS in place of M8, each tried on the block bench
 (`benches/blocks/bootstrap_tb.sp`) at ff_cold, where the present switch reaches 2.04 V on its
 gate, 89.4 Ohm at the top of the input range, 0.155 ns turn-off and 0.6 uV of gate in the off phase.
