@@ -84,27 +84,44 @@ mismatch samples.
 ### Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of
-the held output is an estimate. The `noise` bench runs `.noise` on the OTA in its hold
-configuration (Cs across the OTA, the output switches on, the CMFB caps and the latch as loads) and
-integrates the differential output noise from 1 MHz to 10 GHz (`hold_uv`). Below 1 MHz the static
-run opens the loop through R3/R4, with a time constant of about 90 us that a 25 ns hold never sees,
-so flicker noise below 1 MHz is left out. The sampled charge adds 2kT/Cs with Cs = 1 pF (`ktc_uv`),
-and the two add in power (`total_uv`). All figures are rms and differential.
+the held output is an estimate from `.noise` plus kT/C. The `noise` bench takes the OTA's
+input-referred density from a `.noise` run of an open-loop copy of the OTA on the same bias, flicker
+noise included, and shapes it by the closed-loop response of the hold loop, A/(1 + A·β). The OTA
+gain A is the hold loop's Tian loop gain divided by the ratio of top plates to outputs, so it carries
+the hold-phase loads. The static hold loop itself cannot be integrated below about 300 kHz, because
+R3 + R4 then short the top plates across Cs and open the loop, which the reset of every sample never
+lets happen. β is the real part of the inverse of that ratio, which the R3/R4 leak does not move,
+and Cs is measured on a sampler instance at the same corner. The OTA part is integrated from 1 kHz to
+10 GHz (`ota_uv`), the sampled charge adds 2kT/(β·Cs) (`ktc_uv`), and the two add in power
+(`total_uv`). All figures are rms and differential. `measure/noise.py` also splits the OTA part by
+device group, which it finds by connection, so that the schematic and the extracted netlist group
+alike.
 
-The bench has no row, so `signoff run` does not run it. The figures below are from
-`signoff sim signoff/hokamp.toml noise --corner C` on commit af4137a, whose netlists and noise deck
-are those of the run above, with the ota and the cmfb extracted and the other blocks on their
-schematics.
+The row `noise` holds the total to at most 340 uV at tt, and the stretch row `noise_corners` prints
+it at every corner. The figures below are from `signoff sim signoff/hokamp.toml noise --corner C` of
+commit 006a213, with the ota and the cmfb extracted and the other blocks on their schematics.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| OTA in hold, 1 MHz to 10 GHz (`hold_uv`) | 349.5 uV | 360.9 uV | 313.7 uV | 340.2 uV |
-| sampled 2kT/Cs (`ktc_uv`) | 91.0 uV | 99.4 uV | 83.6 uV | 83.6 uV |
-| total (`total_uv`) | 361.1 uV | 374.3 uV | 324.6 uV | 350.4 uV |
-| SNR for a full-scale sine (0.283 V rms) | 57.9 dB | 57.6 dB | 58.8 dB | 58.1 dB |
+| OTA input density at 1 kHz (`density_first_nv`) | 776.6 nV/√Hz | 911.0 nV/√Hz | 679.2 nV/√Hz | 669.2 nV/√Hz |
+| feedback factor (`beta`) | 0.7814 | 0.8006 | 0.7954 | 0.7591 |
+| Cs (`cs_pf`) | 0.9995 pF | 1.0992 pF | 1.0987 pF | 0.9000 pF |
+| OTA in hold, 1 kHz to 10 GHz (`ota_uv`) | 362.4 uV | 374.9 uV | 323.7 uV | 352.0 uV |
+| sampled 2kT/(β·Cs) (`ktc_uv`) | 103.0 uV | 106.0 uV | 89.4 uV | 101.2 uV |
+| total (`total_uv`) | 376.7 uV | 389.6 uV | 335.8 uV | 366.2 uV |
+| SNR for a full-scale sine (0.283 V rms) | 57.5 dB | 57.2 dB | 58.5 dB | 57.8 dB |
 
-The OTA in hold dominates, and the total lies above the design budget of 200 to 280 uV. The
-split of the OTA's noise among its devices was not examined.
+The total misses the 340 uV row at tt by 37 uV, and the row stands on the pending list. The OTA
+part splits among its devices as follows (each group's share of `ota_uv`, rms, from the same runs).
+
+| Group | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| M3/M4 sinks (`ota_m3_m4_uv`) | 202.7 uV | 205.8 uV | 189.5 uV | 199.2 uV |
+| M15/M16 with the trim replicas (`ota_m15_m16_uv`) | 160.1 uV | 161.8 uV | 146.9 uV | 158.6 uV |
+| M1/M2 input pair (`ota_m1_m2_uv`) | 157.4 uV | 159.6 uV | 144.6 uV | 155.2 uV |
+| M7 to M10 mirrors (`ota_m7_m10_uv`) | 138.0 uV | 153.7 uV | 109.3 uV | 125.7 uV |
+| R1/R2 (`ota_r1_r2_uv`) | 105.5 uV | 108.4 uV | 90.0 uV | 103.0 uV |
+| the rest, bias and cmfb included (`ota_rest_uv`) | 98.3 uV | 105.5 uV | 79.5 uV | 92.5 uV |
 
 ### Offset and CMRR over mismatch
 
@@ -126,6 +143,51 @@ against the line that the bench fits between 200 and 300 ns after the hold edge 
 0.1% row), from the sign-off run named above.
 
 ![step response](step_response.png)
+
+### Device stress
+
+The `step` and `testmode` benches read the peak of every terminal pair of every MOS device of the
+bias, ota, cmfb, bootstrap, sampler and latch cells over their whole transient. The devices are
+taken from the netlist that ngspice runs (217 devices with the ota extracted), so the extracted ota
+is read by its own device names. The clkgen is built of the kit's standard cells and is left out
+(98 devices), as are the two devices of the bench's current mirror. The kit's sg13_lv limits are
+1.5 V from drain to source (model header) and 1.6 V on every terminal pair (MOS parameter library).
+The rows hold Vgs, Vgd and Vds to 1.5 V and Vdb and Vsb to 1.6 V. The figures below are from
+`signoff sim` of commit fc61c7b, ota and cmfb extracted, the other blocks on their schematics.
+
+| Figure | Sequence | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| worst Vgs, Vgd or Vds (`stress_channel_max`) | step | 1.256 V | 1.147 V | 1.171 V | 1.369 V | 1.5 V |
+| worst Vgs, Vgd or Vds (`stress_channel_max`) | test | 1.407 V | 1.265 V | 1.298 V | 1.543 V | 1.5 V |
+| worst Vdb or Vsb (`stress_junction_max`) | step | 1.899 V | 1.742 V | 1.745 V | 2.065 V | 1.6 V |
+| worst Vdb or Vsb (`stress_junction_max`) | test | 1.903 V | 1.743 V | 1.747 V | 2.067 V | 1.6 V |
+| worst Vgb (`stress_vgb_max`) | step | 1.899 V | 1.742 V | 1.745 V | 2.065 V | |
+| worst Vgb (`stress_vgb_max`) | test | 1.903 V | 1.743 V | 1.747 V | 2.067 V | |
+
+Both junction rows are unmet at every corner. The worst junction is the drain of the cascode M8 of
+each bootstrap, an n+ diffusion on the boosted gate whose bulk is the substrate, so it sees the
+input plus the boost. The channel row of the test sequence is unmet at ff_cold, where the stack node
+of the latch's output NOR gates is kicked 0.22 V above the supply and a PMOS of that gate sees
+1.543 V from drain to source. The other devices stay within 1.46 V.
+
+The worst Vgb belongs to M1, M2 and M12 of the bootstraps, whose gates sit on the boosted node. A
+bootstrapped gate exceeds 1.6 V to the bulk only while the switch conducts, with its channel
+inverted, so the oxide then carries the gate-source and gate-drain voltage (at most 1.37 V at
+ff_cold), not the gate-bulk voltage.
+
+Every terminal on a node that rises more than 0.1 V above the supply is listed by the benches in
+`stress.txt` of their run folder. In each of the four bootstraps these are the gate and the top
+plate of the boost capacitor.
+
+| Node | Peak, step, ff_cold | Terminals |
+|---|---|---|
+| `gate` | 2.051 to 2.065 V | M1, M2, M4 and M12 gates, M5 drain (p+ in the n-well on `top`), M8 drain (n+ in the substrate) |
+| `top` | 2.057 to 2.076 V | M4 and M5 sources and their n-well, C1 top plate |
+
+In the test sequence the latch's StrongARM outputs (`outp`, `outn`, 1.461 V at ff_cold) and the stack
+nodes of its two NOR gates (1.543 V) also rise above the supply for a moment. Their terminals are the
+drains of M6 to M11 and the gates of M6 to M9 and of the inverters on `outp`/`outn`, and the inner
+PMOS drain and source of each NOR gate.
 
 ## Test mode
 

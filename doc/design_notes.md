@@ -582,3 +582,50 @@ With the second row reversed, a unit of M1 in the first row stood above a unit o
 the same x, and their drains climbed on one metal2 column to a and to b, which the track check of
 `layout/common.tcl` refused ("metal2 wires of b and a collide"). The units of the second row now
 face the other way, so their drains climb from the other contact.
+
+## Held output noise over the 340 uV row
+
+Integrated from 1 MHz, the `noise` deck left out about 85 uV of flicker noise and added kT/C as
+2kT/Cs (91 uV) where 2kT/(β·Cs) is 103 uV. The deck now takes the ota's input-referred density from
+an open-loop `.noise` of a copy of the ota, multiplies it by the hold loop's closed-loop response
+A/(1 + A·β), and integrates from 1 kHz. A is the Tian loop gain over the top-plate ratio, which
+removes the R3/R4 leak that opens the static loop below 300 kHz (A reads 50.56 dB at 1 kHz at tt,
+as `ota_ac` does), and β is measured. At tt, ota and cmfb extracted, the total is 376.7 uV against
+the 340 uV row (ota 362.4 uV, kT/C 103.0 uV). The sinks M3/M4 give 202.7 uV of the ota part, M15/M16
+160.1 uV, M1/M2 157.4 uV, M7 to M10 138.0 uV and R1/R2 105.5 uV, so the first stage must be resized
+to meet the row. The row stands on the pending list until then.
+
+## Bootstrap cascode drain on the boosted gate
+
+The stress rows read every MOS device of the project's own cells over the step and test sequences.
+The only junction over the kit's 1.6 V is the drain of the cascode M8 of each bootstrap, an n+
+diffusion on the boosted gate whose bulk is the substrate, so it sees the input plus the boost:
+1.90 V at tt and 2.07 V at ff_cold in both sequences (step and testmode, ota extracted). The gate discharge path was
+redrawn three times with a PMOS in place of M8, each tried on the block bench
+(`benches/blocks/bootstrap_tb.sp`) at ff_cold, where the present switch reaches 2.04 V on its
+gate, 89.4 Ohm at the top of the input range, 0.155 ns turn-off and 0.6 uV of gate in the off phase.
+
+1. PMOS with its gate on vss and its n-well on the gate. It conducts while the gate is boosted, so
+   the stack node follows the gate to 2.02 V and the n+ junctions move to M9 and M11, and the gate
+   rests at 239 mV in the off phase.
+2. PMOS with its gate and n-well on the top plate. It stays off during the boost, but the top plate
+   is back at vdd in the off phase, so the gate never falls below 1.21 V and the switch stays on.
+3. PMOS with its gate on ph and its n-well on the gate. It conducts during the boost whenever the
+   input exceeds its threshold, and the stack node reaches 2.03 V.
+
+A PMOS can pull the boosted gate only down to one threshold above its own gate, and to stay off
+while the gate is boosted its own gate must be boosted as well. The nodes that are boosted in the on
+phase (the gate and the top plate) are not low in the off phase, so a discharge path of PMOS devices
+needs another boosted node that falls to ground, which has the same problem. An NMOS in the kit's
+isolation box with its p-well on the stack node would hold every junction within 1.6 V, but it keeps
+an n+ junction on the boosted gate, so it was not taken. The bootstrap is unchanged, and both
+junction rows stand on the pending list with their figure.
+
+## Latch output gates over the drain-source rating at ff_cold
+
+The stress row of the test sequence reads 1.543 V from drain to source on the inner PMOS of one of
+the latch's two output NOR gates (sg13g2_nor2_1) at ff_cold, against 1.5 V (testmode, ota
+extracted, latch on its schematic). The stack node between the two series PMOS devices of each NOR
+gate floats while both are off and is kicked 0.22 V above the 1.32 V supply when the gate inputs
+switch, and the StrongARM outputs rise 0.14 V above the supply at the clock edge. The other corners
+read 1.26 to 1.41 V. No change was tried, and the row stands on the pending list.
