@@ -92,14 +92,13 @@ def mos_devices(lines):
     return devices
 
 
-def owner(path, cells, own):
-    """The instance path and cell of the nearest enclosing cell of the project's own, or None."""
-    parts = path.split(".")
-    for size in range(len(parts) - 1, 0, -1):
-        prefix = ".".join(parts[:size])
-        if cells.get(prefix) in own:
-            return prefix, cells[prefix]
-    return None
+def owner(path, cells):
+    """The cell that holds a device directly: the bench's top level, or a cell of the listing.
+
+    A kit standard cell placed inside one of the project's cells owns its devices, so they stay
+    outside the row."""
+    parent = path.rpartition(".")[0]
+    return cells.get(parent, "bench")
 
 
 def expression(first, second):
@@ -116,13 +115,11 @@ def plan(args):
         raise MeasureError(f"the netlist instantiates no {', '.join(sorted(missing))}")
     measured, outside = [], {}
     for path, kind, nodes in mos_devices(listing(args.expanded)):
-        found = owner(path, cells, own)
-        if found is None:
-            parts = path.split(".")
-            name = cells[".".join(parts[:2])] if len(parts) > 2 else "bench"
-            outside[name] = outside.get(name, 0) + 1
+        cell = owner(path, cells)
+        if cell not in own:
+            outside[cell] = outside.get(cell, 0) + 1
             continue
-        measured.append({"path": path, "cell": found[1], "kind": kind, "nodes": nodes})
+        measured.append({"path": path, "cell": cell, "kind": kind, "nodes": nodes})
     if not measured:
         raise MeasureError("the netlist has no MOS device in the cells " + " ".join(args.cells))
 

@@ -63,12 +63,13 @@ def figures_of(text):
 def test_plan_saves_the_own_cells_only(tmp_path, capsys):
     code, captured, target = plan(tmp_path, capsys)
     assert code == 0, captured.err
-    assert set(captured.out.split()) == set(WAVES)
+    assert set(captured.out.split()) == set(WAVES) - {"xdut.ph", "xdut.xs1.phb"}
     content = json.loads(target.read_text())
-    assert sorted(device["path"] for device in content["devices"]) == [
-        "xdut.xs1.xbuf.xn0", "xdut.xs1.xbuf.xp0", "xdut.xs1.xm1", "xdut.xs1.xm4", "xdut.xs1.xm8"]
+    assert sorted(device["path"] for device in content["devices"]) == ["xdut.xs1.xm1", "xdut.xs1.xm4", "xdut.xs1.xm8"]
     assert {device["cell"] for device in content["devices"]} == {"boost"}
-    assert content["outside"] == {"clocks": 2, "bench": 1}
+
+    # the kit cell inside boost stays outside, as does the one in clocks
+    assert content["outside"] == {"sg13g2_inv_1": 4, "bench": 1}
 
 
 def test_known_peaks(tmp_path, capsys):
@@ -82,17 +83,18 @@ def test_known_peaks(tmp_path, capsys):
     assert figures["stress_vgd_max"] == pytest.approx(1.8)
     assert figures["stress_vdb_max"] == pytest.approx(2.0)
     assert figures["stress_vsb_max"] == pytest.approx(1.1)
-    assert figures["stress_vds_max"] == pytest.approx(1.2)
+    assert figures["stress_vds_max"] == pytest.approx(0.9)
     assert figures["stress_vgb_max"] == pytest.approx(2.0)
-    assert figures["boot_vds_max"] == pytest.approx(1.2)
-    assert figures["stress_devices"] == 5
+    assert figures["boot_vds_max"] == pytest.approx(0.9)
+    assert figures["stress_devices"] == 3
     lines = table.read_text().splitlines()
     assert "stress worst vgd 1.8000 V at xdut.xs1.xm1 (boost)" in lines
     assert "stress worst vdb 2.0000 V at xdut.xs1.xm8 (boost)" in lines
     assert ("stress boosted xdut.xs1.gate 2.0000 V: xdut.xs1.xm1:g xdut.xs1.xm4:g xdut.xs1.xm8:d") in lines
     assert "stress boosted xdut.xs1.top 2.0000 V: xdut.xs1.xm4:s xdut.xs1.xm4:b" in lines
     assert not any(line.startswith("stress boosted vdd") for line in lines)
-    assert "stress outside clocks 2 devices" in lines
+    assert "stress worst vds 0.9000 V at xdut.xs1.xm8 (boost)" in lines
+    assert "stress outside sg13g2_inv_1 4 devices" in lines
 
 
 def test_worst_in_either_order(tmp_path, capsys):

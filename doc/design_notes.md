@@ -628,4 +628,12 @@ the latch's two output NOR gates (sg13g2_nor2_1) at ff_cold, against 1.5 V (test
 extracted, latch on its schematic). The stack node between the two series PMOS devices of each NOR
 gate floats while both are off and is kicked 0.22 V above the 1.32 V supply when the gate inputs
 switch, and the StrongARM outputs rise 0.14 V above the supply at the clock edge. The other corners
-read 1.26 to 1.41 V. No change was tried, and the row stands on the pending list.
+read 1.26 to 1.41 V.
+
+The NOR gates are kit standard cells, which the stress rows leave out as they leave out the clkgen,
+but the device list took every device below a cell of the project's own, so the kit cells placed
+inside the latch were read as latch devices. The list now takes a device only where its immediate
+parent is one of the project's cells, and names the kit cells it leaves out with their device
+counts. The test sequence at ff_cold then reads 1.448 V (Vgd of the precharge device M10 of the
+latch, `signoff sim` of the test mode at ff_cold after the merge of the redrawn ota and cmfb), and
+the row is met. The NOR gates' 1.543 V stays in the datasheet as a kit-cell figure.
