@@ -164,3 +164,88 @@ accepted. None of them eased a requirement.
      - The testmode bench centres the thresholds on the output common mode taken in the last 5 ns
        of each hold. It prints that difference at each reading (``cm_offset1_mv`` and the others).
      - ``testmode`` at every corner
+   * - R22
+     - The noise bench integrated the static hold loop from 1 MHz, which leaves out about 85 uV of
+       flicker noise, and took kT/C as 2kT/Cs (91 uV) where 2kT/(β·Cs) is 103 uV.
+     - noise figure of the datasheet too low
+     - The ota's input-referred density from an open-loop ``.noise`` (flicker included), shaped by
+       A/(1 + Aβ) with A from the hold loop so that the R3/R4 leak below 300 kHz drops out,
+       integrated from 1 kHz, plus kT/C with β and Cs measured. The ota part is split by device
+       group.
+     - ``noise`` at tt and ``noise_corners`` at every corner, and ``tests/test_noise.py``
+   * - R23
+     - The stress figure was read on the bootstrap devices alone, by fixed names, so the ota (as
+       extracted), bias, cmfb, sampler and latch were never read.
+     - bench measured less than its row claims
+     - The step and test-mode decks list the netlist that ngspice runs and take the peak of every
+       terminal pair of every MOS device whose immediate parent is a cell of the project's own.
+       The kit standard cells (the clkgen, and the latch's output gates) are named as outside.
+     - ``stress`` and ``stress_testmode`` at every corner, and ``tests/test_stress.py``
+   * - R24
+     - The drain of the bootstrap cascode M8 is an n+ diffusion on the boosted gate, so its
+       junction to the substrate sees the input plus the boost: 2.065 V at ff_cold (step) against
+       1.6 V.
+     - fails the junction stress rows
+     - None built. Three PMOS discharge paths were tried on the block bench at ff_cold and each
+       failed (design notes, the bootstrap cascode drain on the boosted gate). The rows stand on
+       the pending list with their figures.
+     - ``stress_junction`` and ``stress_junction_testmode``, pending
+   * - R25
+     - The joined ota netlist wrote N fingers as one device with ng = N, and the kit scales the
+       gate fringe capacitance by 1/ng, so it carried 52.9 fF of fringe against 227.6 fF in
+       Magic's netlist. It read 62.07 degrees of hold-loop margin at ss_cold against 60.27.
+     - sign-off on a kinder netlist than the layout
+     - Unmatched devices are written as one finger's width with ng = 1 and m equal to the finger
+       count, and the fingers and units of the matched devices stay instances of their own.
+     - ``tests/test_fingers.py``, and ``loop_ac`` at ss_cold and ``step`` at ss_hot, equal on the
+       joined and on Magic's netlist (design notes)
+   * - R26
+     - inn ran beside vrep in two channels and inp never did (6.65 against 0.84 fF), and the
+       inputs carried 33.8 and 30.6 fF. A 41 mV common-mode step moved the held output by 190 uV
+       more on the extracted ota than on the schematic.
+     - degrades CMRR and offset as drawn
+     - The inputs sit on mirrored tracks in every channel, and the metal4 links run in mirrored
+       lanes beside the array with tie shields beside the input lanes.
+     - ``make pairs`` (32.61 and 32.48 fF, 10.02 and 10.03 fF to vrep), and ``make cm_step``
+       (10 to 26 uV of the held change is the layout's own, design target 40 uV)
+   * - R27
+     - a carried 83.0 fF and b 89.7 fF, because the channel orders put b nearer the tie, vcasn and
+       the output tracks.
+     - unequal poles at A and B, degrades CMRR
+     - a and b each take the upper track on their own side and the lower one on the other,
+       changing over at the centre of the channel.
+     - ``make pairs`` (88.31 and 87.90 fF), ``loop_ac``
+   * - R28
+     - Both array rows repeated one pattern, so the centroids agreed but the spreads did not (mean
+       x² of 99.9, 78.6, 64.5 and 57.4 um²), and M13 and M14 sat in one row each, 9.6 um apart.
+     - degrades matching of the pair and the replicas
+     - The second row is the first reversed, every device has its centroid at the array's centre
+       and a mean x² of 75.1 um², and M13 and M14 take the row ends crosswise.
+     - ota LVS, and the ``ota_array_unit`` and ``one_unit_m14`` faults
+   * - R29
+     - R1/R2 were one segment each side by side, R3/R4 alternated ABAB, and the end units of M3/M4
+       stood beside resistor dummies.
+     - degrades matching of the loads and the sense resistors
+     - R1/R2 are two ABBA units each, R3/R4 are ABBA and BAAB groups with dummies, and M3/M4 have
+       transistor dummies.
+     - ``make pairs`` (R3/R4 chain nodes within 0.19 fF), ota DRC and LVS
+   * - R30
+     - Metal4 trim links and the a, b and vrep links crossed the array unevenly (over the gates of
+       M1 3.0 um², of M2 4.4 um², of M15 and M16 none).
+     - degrades matching of the pair and the replicas
+     - Every link runs in lanes beside the array, with no metal4 over any array gate.
+     - ota DRC and LVS, ``make pairs``
+   * - R31
+     - The ota's 654 uA came through a 0.3 um metal4 strap with a single via in each layer per tie
+       row.
+     - supply drop and electromigration margin
+     - 2.4 um metal4 straps with five cuts in each via layer at every tie strip.
+     - ota DRC, ``make rules``
+   * - R32
+     - Cc and Cr were mirror pairs with no dummy capacitors, CR1 and CR2 stood 36.6 um apart, and
+       r1b and r2b differed by 1.09 fF (16%) because the vcmref and vocm tracks ran to one edge
+       only.
+     - degrades the output common mode and the CMFB's balance
+     - One row D CC1 CR1 CR2 CC2 D with dummies on vss, both pairs centred on the axis, and the
+       shared tracks and rails drawn from edge to edge.
+     - ``make pairs`` (r1b and r2b 5.396 fF each), ``signoff run signoff/cmfb.toml``
