@@ -25,13 +25,25 @@ C {lab_pin.sym} 20 120 0 1 {name=l5 lab=nb1}
 C {lab_pin.sym} -20 150 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 20 180 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
-T {pmos reference, not cascoded so that ncas starts} 200 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MB3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 120 0 1 {name=l9 lab=pref}
-C {lab_pin.sym} 180 150 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} 220 180 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 220 150 0 1 {name=l12 lab=vss}
-T {same unit as MB1} 240 160 0 0 0.2 0.2 {}
+T {pmos reference: cascoded like MB1, started from ibias} 200 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MB3c l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 120 0 1 {name=l301 lab=pref}
+C {lab_pin.sym} 180 150 0 0 {name=l302 lab=ncas}
+C {lab_pin.sym} 220 180 0 1 {name=l303 lab=nb3}
+C {lab_pin.sym} 220 150 0 1 {name=l304 lab=vss}
+T {same cascode as MB1c, so MB3 copies MB1 at its drain voltage} 240 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MB3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l305 lab=nb3}
+C {lab_pin.sym} 180 300 0 0 {name=l306 lab=ibias}
+C {lab_pin.sym} 220 330 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 220 300 0 1 {name=l308 lab=vss}
+T {same unit as MB1} 240 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 450 0 0 {name=MSU l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 420 0 1 {name=l309 lab=pref}
+C {lab_pin.sym} 180 450 0 0 {name=l310 lab=ibias}
+C {lab_pin.sym} 220 480 0 1 {name=l311 lab=ncas}
+C {lab_pin.sym} 220 450 0 1 {name=l312 lab=vss}
+T {start-up: conducts only while ncas sits a threshold under ibias, as with the mirrors off} 240 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=pref}
@@ -71,60 +83,89 @@ C {sg13g2_pr/cap_cmim.sym} 750 150 0 0 {name=CD1 model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 750 120 0 1 {name=l37 lab=vcmi}
 C {lab_pin.sym} 750 180 0 1 {name=l38 lab=vss}
 T {1 pF holds vcmi while S1e charges the top plates} 770 160 0 0 0.2 0.2 {}
-T {vcasn: nmos diode plus rppd drop at 10 uA} 1000 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l40 lab=pref}
-C {lab_pin.sym} 1020 30 0 1 {name=l41 lab=vcasn}
-C {lab_pin.sym} 1020 0 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=RN w=0.5e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 120 0 1 {name=l43 lab=vcasn}
-C {lab_pin.sym} 1020 180 0 1 {name=l44 lab=ncd}
-T {11.4k: vcasn set from the lower swing peak and the slew current} 1040 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l45 lab=ncd}
-C {lab_pin.sym} 980 300 0 0 {name=l46 lab=ncd}
-C {lab_pin.sym} 1020 330 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1020 300 0 1 {name=l48 lab=vss}
-T {cascode density} 1040 310 0 0 0.2 0.2 {}
-T {vcasp: pmos diode plus rppd drop at 10 uA} 1300 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MP5 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1280 0 0 0 {name=l50 lab=pcd}
-C {lab_pin.sym} 1320 30 0 1 {name=l51 lab=pcd}
-C {lab_pin.sym} 1320 0 0 1 {name=l52 lab=vdd}
-T {cascode density} 1340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1320 150 0 0 {name=RP w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 120 0 1 {name=l53 lab=pcd}
-C {lab_pin.sym} 1320 180 0 1 {name=l54 lab=vcasp}
-T {12.5k: vcasp set from the upper swing peak} 1340 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MB5c l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 270 0 1 {name=l55 lab=vcasp}
-C {lab_pin.sym} 1280 300 0 0 {name=l56 lab=ncas}
-C {lab_pin.sym} 1320 330 0 1 {name=l57 lab=nb5}
-C {lab_pin.sym} 1320 300 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 450 0 0 {name=MB5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 420 0 1 {name=l59 lab=nb5}
-C {lab_pin.sym} 1280 450 0 0 {name=l60 lab=ibias}
-C {lab_pin.sym} 1320 480 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 1320 450 0 1 {name=l62 lab=vss}
-T {vcmref: the cmfb device under its cascode} 1600 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP6 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l64 lab=pref}
-C {lab_pin.sym} 1620 30 0 1 {name=l65 lab=vcmref}
-C {lab_pin.sym} 1620 0 0 1 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MN6c l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 120 0 1 {name=l67 lab=vcmref}
-C {lab_pin.sym} 1580 150 0 0 {name=l68 lab=vcasn}
-C {lab_pin.sym} 1620 180 0 1 {name=l69 lab=ncx}
-C {lab_pin.sym} 1620 150 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MN6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l71 lab=ncx}
-C {lab_pin.sym} 1580 300 0 0 {name=l72 lab=vcmref}
-C {lab_pin.sym} 1620 330 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 1620 300 0 1 {name=l74 lab=vss}
-T {one MC finger: vcmref tracks the cmfb gate} 1640 310 0 0 0.2 0.2 {}
+T {vcasn: M11c replica on a tap of a divider from vdd, so x11 follows the lower swing peak} 1000 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=RT w=0.5e-6 l=119e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 -30 0 1 {name=l501 lab=vdd}
+C {lab_pin.sym} 1020 30 0 1 {name=l502 lab=vcasn}
+C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=RN w=0.5e-6 l=41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 120 0 1 {name=l503 lab=vcasn}
+C {lab_pin.sym} 1020 180 0 1 {name=l504 lab=ncd}
+T {RN/RT sets x11 at about 0.36 (vdd - vcasn)} 1040 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN4 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l505 lab=ncd}
+C {lab_pin.sym} 980 300 0 0 {name=l506 lab=ncd}
+C {lab_pin.sym} 1020 330 0 1 {name=l507 lab=vss}
+C {lab_pin.sym} 1020 300 0 1 {name=l508 lab=vss}
+T {M11c fingers at the M11c density} 1040 310 0 0 0.2 0.2 {}
+T {vcasp: M10c replica on a tap of a divider to vss, so x10 follows the upper swing peak} 1300 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MP5 l=0.2u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l509 lab=vdd}
+C {lab_pin.sym} 1280 0 0 0 {name=l510 lab=pcd}
+C {lab_pin.sym} 1320 30 0 1 {name=l511 lab=pcd}
+C {lab_pin.sym} 1320 0 0 1 {name=l512 lab=vdd}
+T {M10c fingers at the M10c density} 1340 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1320 150 0 0 {name=RP w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 120 0 1 {name=l513 lab=pcd}
+C {lab_pin.sym} 1320 180 0 1 {name=l514 lab=vcasp}
+T {RP/RB sets vdd - x10 at about 0.4 vcasp} 1340 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1320 300 0 0 {name=RB w=0.5e-6 l=102e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 270 0 1 {name=l515 lab=vcasp}
+C {lab_pin.sym} 1320 330 0 1 {name=l516 lab=vss}
+T {vcmref: one third of an output leg, its cmfb share diode-connected under the cascode} 2300 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MR1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 2280 0 0 0 {name=l314 lab=vcmi}
+C {lab_pin.sym} 2320 30 0 1 {name=l315 lab=ar}
+C {lab_pin.sym} 2320 0 0 1 {name=l316 lab=vdd}
+T {four M1 units at vcmi} 2340 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=MR3 l=0.3u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 120 0 1 {name=l317 lab=ar}
+C {lab_pin.sym} 2280 150 0 0 {name=l318 lab=ar}
+C {lab_pin.sym} 2320 180 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 2320 150 0 1 {name=l320 lab=vss}
+T {five M3 fingers at the M3 density: ar copies a and b} 2340 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MR7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l321 lab=vdd}
+C {lab_pin.sym} 2580 0 0 0 {name=l322 lab=m7r}
+C {lab_pin.sym} 2620 30 0 1 {name=l323 lab=m7r}
+C {lab_pin.sym} 2620 0 0 1 {name=l324 lab=vdd}
+T {M7 / 3} 2640 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 150 0 0 {name=MR5 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 120 0 1 {name=l325 lab=m7r}
+C {lab_pin.sym} 2580 150 0 0 {name=l326 lab=ar}
+C {lab_pin.sym} 2620 180 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 2620 150 0 1 {name=l328 lab=vss}
+T {M5 / 3} 2640 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MR9 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 -30 0 1 {name=l329 lab=vdd}
+C {lab_pin.sym} 2880 0 0 0 {name=l330 lab=m7r}
+C {lab_pin.sym} 2920 30 0 1 {name=l331 lab=x9r}
+C {lab_pin.sym} 2920 0 0 1 {name=l332 lab=vdd}
+T {M9 / 3} 2940 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 150 0 0 {name=MR9c l=0.2u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 120 0 1 {name=l333 lab=x9r}
+C {lab_pin.sym} 2880 150 0 0 {name=l334 lab=vcasp}
+C {lab_pin.sym} 2920 180 0 1 {name=l335 lab=vcmref}
+C {lab_pin.sym} 2920 150 0 1 {name=l336 lab=vdd}
+T {M9c / 3} 2940 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 300 0 0 {name=MR11c l=0.3u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 270 0 1 {name=l337 lab=vcmref}
+C {lab_pin.sym} 2880 300 0 0 {name=l338 lab=vcasn}
+C {lab_pin.sym} 2920 330 0 1 {name=l339 lab=x11r}
+C {lab_pin.sym} 2920 300 0 1 {name=l340 lab=vss}
+T {M11c / 3} 2940 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 450 0 0 {name=MR11 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 420 0 1 {name=l341 lab=x11r}
+C {lab_pin.sym} 2880 450 0 0 {name=l342 lab=ar}
+C {lab_pin.sym} 2920 480 0 1 {name=l343 lab=vss}
+C {lab_pin.sym} 2920 450 0 1 {name=l344 lab=vss}
+T {M11 / 3} 2940 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 450 0 0 {name=MRC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 420 0 1 {name=l345 lab=x11r}
+C {lab_pin.sym} 3180 450 0 0 {name=l346 lab=vcmref}
+C {lab_pin.sym} 3220 480 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 3220 450 0 1 {name=l348 lab=vss}
+T {one MC finger takes what MR9 gives beyond MR11, as MC1 must at vocm} 3240 460 0 0 0.2 0.2 {}
 T {vocm: rppd divider at VDD/2} 1900 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=RD1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -30 0 1 {name=l75 lab=vdd}
@@ -161,3 +202,18 @@ C {lab_pin.sym} 600 630 0 1 {name=l94 lab=vss}
 C {capa.sym} 700 600 0 0 {name=Cw_pcd m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 700 570 0 1 {name=l95 lab=pcd}
 C {lab_pin.sym} 700 630 0 1 {name=l96 lab=vss}
+C {capa.sym} 800 600 0 0 {name=Cw_ar m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 800 570 0 1 {name=l601 lab=ar}
+C {lab_pin.sym} 800 630 0 1 {name=l602 lab=vss}
+C {capa.sym} 900 600 0 0 {name=Cw_m7r m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 570 0 1 {name=l603 lab=m7r}
+C {lab_pin.sym} 900 630 0 1 {name=l604 lab=vss}
+C {capa.sym} 1000 600 0 0 {name=Cw_x9r m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 570 0 1 {name=l605 lab=x9r}
+C {lab_pin.sym} 1000 630 0 1 {name=l606 lab=vss}
+C {capa.sym} 1100 600 0 0 {name=Cw_x11r m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1100 570 0 1 {name=l607 lab=x11r}
+C {lab_pin.sym} 1100 630 0 1 {name=l608 lab=vss}
+C {capa.sym} 1200 600 0 0 {name=Cw_nb3 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1200 570 0 1 {name=l609 lab=nb3}
+C {lab_pin.sym} 1200 630 0 1 {name=l610 lab=vss}
