@@ -23,7 +23,7 @@ vcontrol control 0 pwl(0 1 60n 1 60.1n 0)
 
 .control
 set num_threads=1
-save outp outn
+save outp outn vocm
 tran 100p 1250n 0 200p
 let vdiff = v(outp) - v(outn)
 meas tran held0 find vdiff at=847n
@@ -74,5 +74,11 @@ if err7 > worst
 end
 let held_error_mv = 1000*worst
 echo "held_error_mv = $&held_error_mv"
+
+* output common mode at the end of the last hold
+let cm = (v(outp) + v(outn))/2 - v(vocm)
+meas tran cm_end find cm at=1197n
+let cm_error_mv = 1000*cm_end
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

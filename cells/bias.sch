@@ -61,7 +61,7 @@ C {lab_pin.sym} 420 120 0 1 {name=l21 lab=ncas}
 C {lab_pin.sym} 380 150 0 0 {name=l22 lab=ncas}
 C {lab_pin.sym} 420 180 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 150 0 1 {name=l24 lab=vss}
-T {1u/2u: holds the booster sink M17 50 mV clear of triode} 440 160 0 0 0.2 0.2 {}
+T {1u/2u: holds the booster sink M17 38 to 56 mV clear of triode} 440 160 0 0 0.2 0.2 {}
 T {vcmi: pmos diode equal to one M1 unit} 600 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=vdd}
@@ -84,33 +84,58 @@ C {lab_pin.sym} 750 120 0 1 {name=l37 lab=vcmi}
 C {lab_pin.sym} 750 180 0 1 {name=l38 lab=vss}
 T {1 pF holds vcmi while S1e charges the top plates} 770 160 0 0 0.2 0.2 {}
 T {vcasn: M11c replica on a tap of a divider from vdd, so x11 follows the lower swing peak} 1000 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=RT w=0.5e-6 l=119e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=RT0 w=0.5e-6 l=29.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -30 0 1 {name=l501 lab=vdd}
-C {lab_pin.sym} 1020 30 0 1 {name=l502 lab=vcasn}
-C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=RN w=0.5e-6 l=41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 120 0 1 {name=l503 lab=vcasn}
-C {lab_pin.sym} 1020 180 0 1 {name=l504 lab=ncd}
+C {lab_pin.sym} 1020 30 0 1 {name=l502 lab=rt_1}
+T {in segments: as one 119 um rppd the operating point at -20 C did not converge} 1040 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=RT1 w=0.5e-6 l=29.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 -30 0 1 {name=l503 lab=rt_1}
+C {lab_pin.sym} 1140 30 0 1 {name=l504 lab=rt_2}
+C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RT2 w=0.5e-6 l=29.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -30 0 1 {name=l505 lab=rt_2}
+C {lab_pin.sym} 1260 30 0 1 {name=l506 lab=rt_3}
+C {sg13g2_pr/rppd.sym} 1380 0 0 0 {name=RT3 w=0.5e-6 l=29.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1380 -30 0 1 {name=l507 lab=rt_3}
+C {lab_pin.sym} 1380 30 0 1 {name=l508 lab=vcasn}
+C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=RN0 w=0.5e-6 l=20.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 120 0 1 {name=l509 lab=vcasn}
+C {lab_pin.sym} 1020 180 0 1 {name=l510 lab=rn_1}
 T {RN/RT sets x11 at about 0.36 (vdd - vcasn)} 1040 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN4 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l505 lab=ncd}
-C {lab_pin.sym} 980 300 0 0 {name=l506 lab=ncd}
-C {lab_pin.sym} 1020 330 0 1 {name=l507 lab=vss}
-C {lab_pin.sym} 1020 300 0 1 {name=l508 lab=vss}
-T {M11c fingers at the M11c density} 1040 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1140 150 0 0 {name=RN1 w=0.5e-6 l=20.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 120 0 1 {name=l511 lab=rn_1}
+C {lab_pin.sym} 1140 180 0 1 {name=l512 lab=ncd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN4 l=0.4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l513 lab=ncd}
+C {lab_pin.sym} 980 300 0 0 {name=l514 lab=ncd}
+C {lab_pin.sym} 1020 330 0 1 {name=l515 lab=vss}
+C {lab_pin.sym} 1020 300 0 1 {name=l516 lab=vss}
+T {2u/0.4u fingers as M11c, at about three times its density} 1040 310 0 0 0.2 0.2 {}
 T {vcasp: M10c replica on a tap of a divider to vss, so x10 follows the upper swing peak} 1300 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MP5 l=0.2u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l509 lab=vdd}
-C {lab_pin.sym} 1280 0 0 0 {name=l510 lab=pcd}
-C {lab_pin.sym} 1320 30 0 1 {name=l511 lab=pcd}
-C {lab_pin.sym} 1320 0 0 1 {name=l512 lab=vdd}
-T {M10c fingers at the M10c density} 1340 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1320 150 0 0 {name=RP w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 120 0 1 {name=l513 lab=pcd}
-C {lab_pin.sym} 1320 180 0 1 {name=l514 lab=vcasp}
+C {lab_pin.sym} 1320 -30 0 1 {name=l517 lab=vdd}
+C {lab_pin.sym} 1280 0 0 0 {name=l518 lab=pcd}
+C {lab_pin.sym} 1320 30 0 1 {name=l519 lab=pcd}
+C {lab_pin.sym} 1320 0 0 1 {name=l520 lab=vdd}
+T {2u/0.2u fingers as M10c, at about twice its density} 1340 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1320 150 0 0 {name=RP0 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 120 0 1 {name=l521 lab=pcd}
+C {lab_pin.sym} 1320 180 0 1 {name=l522 lab=rp_1}
 T {RP/RB sets vdd - x10 at about 0.4 vcasp} 1340 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1320 300 0 0 {name=RB w=0.5e-6 l=102e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 270 0 1 {name=l515 lab=vcasp}
-C {lab_pin.sym} 1320 330 0 1 {name=l516 lab=vss}
+C {sg13g2_pr/rppd.sym} 1440 150 0 0 {name=RP1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 120 0 1 {name=l523 lab=rp_1}
+C {lab_pin.sym} 1440 180 0 1 {name=l524 lab=vcasp}
+C {sg13g2_pr/rppd.sym} 1320 300 0 0 {name=RB0 w=0.5e-6 l=25.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 270 0 1 {name=l525 lab=vcasp}
+C {lab_pin.sym} 1320 330 0 1 {name=l526 lab=rb_1}
+C {sg13g2_pr/rppd.sym} 1440 300 0 0 {name=RB1 w=0.5e-6 l=25.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 270 0 1 {name=l527 lab=rb_1}
+C {lab_pin.sym} 1440 330 0 1 {name=l528 lab=rb_2}
+C {sg13g2_pr/rppd.sym} 1560 300 0 0 {name=RB2 w=0.5e-6 l=25.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 270 0 1 {name=l529 lab=rb_2}
+C {lab_pin.sym} 1560 330 0 1 {name=l530 lab=rb_3}
+C {sg13g2_pr/rppd.sym} 1680 300 0 0 {name=RB3 w=0.5e-6 l=25.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 270 0 1 {name=l531 lab=rb_3}
+C {lab_pin.sym} 1680 330 0 1 {name=l532 lab=vss}
 T {vcmref: one third of an output leg, its cmfb share diode-connected under the cascode} 2300 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MR1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l313 lab=vdd}
@@ -148,7 +173,7 @@ C {lab_pin.sym} 2880 150 0 0 {name=l334 lab=vcasp}
 C {lab_pin.sym} 2920 180 0 1 {name=l335 lab=vcmref}
 C {lab_pin.sym} 2920 150 0 1 {name=l336 lab=vdd}
 T {M9c / 3} 2940 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 300 0 0 {name=MR11c l=0.3u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 300 0 0 {name=MR11c l=0.4u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 270 0 1 {name=l337 lab=vcmref}
 C {lab_pin.sym} 2880 300 0 0 {name=l338 lab=vcasn}
 C {lab_pin.sym} 2920 330 0 1 {name=l339 lab=x11r}

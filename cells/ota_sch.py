@@ -78,9 +78,9 @@ device("nmos", "M11", 1300, 1100, {"d": "x11", "g": "b", "s": "vss"}, l="0.3u", 
 device("nmos", "MC2", 1500, 900, {"d": "x12", "g": "vcmc", "s": "vss"}, "cmfb share, 2u/0.5u fingers as the vcmref replica",
        l="0.5u", **fingers(cmfb_share))
 device("nmos", "MC1", 1500, 1100, {"d": "x11", "g": "vcmc", "s": "vss"}, l="0.5u", **fingers(cmfb_share))
-device("nmos", "M12c", 1700, 900, {"d": "outp", "g": "vcasn", "s": "x12"}, "low density: little vgs rise at the slew current",
-       l="0.3u", **fingers(ncas_fingers))
-device("nmos", "M11c", 1700, 1100, {"d": "outn", "g": "vcasn", "s": "x11"}, l="0.3u", **fingers(ncas_fingers))
+device("nmos", "M12c", 1700, 900, {"d": "outp", "g": "vcasn", "s": "x12"}, "low density: little vgs rise at the slew current; 0.4u for 47 dB at 1.08 V, 85 C",
+       l="0.4u", **fingers(ncas_fingers))
+device("nmos", "M11c", 1700, 1100, {"d": "outn", "g": "vcasn", "s": "x11"}, l="0.4u", **fingers(ncas_fingers))
 device("nmos", "M6", 1300, 1300, {"d": "m8", "g": "b", "s": "vss"}, nunit, l="0.3u", **fingers(mirror_in))
 device("nmos", "M5", 1300, 1500, {"d": "m7", "g": "a", "s": "vss"}, l="0.3u", **fingers(mirror_in))
 device("pmos", "M8", 1500, 1300, {"s": "vdd", "g": "m8", "d": "m8"}, "minimum l keeps the mirror pole high", l="0.13u",

@@ -14,7 +14,7 @@ set mirror_diode 12
 set mirror_out 18
 set mirror_length 0.13
 set ncas_fingers 36
-set ncas_length 0.3
+set ncas_length 0.4
 set pcas_fingers 48
 set pcas_length 0.2
 
