@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from measure.common import MeasureError, Parser, number, report
+from measure.model import joined_lines
 from measure.trim import run_deck
 
 TOKENS = ("@HEADER@", "@NETLIST@", "@TARGET@", "@PROBES@")
@@ -42,14 +43,8 @@ TARGETS = (0.0, 0.4, -0.4)
 
 def subcircuit(text, cell):
     """MOS devices of one subcircuit as (name, kind, drain, gate, source)."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     devices, inside, found = [], False, False
-    for line in lines:
+    for line in joined_lines(text):
         fields = line.split()
         if not fields:
             continue
