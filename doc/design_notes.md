@@ -443,3 +443,87 @@ and shows open-loop noise, which a 25 ns hold after each reset never sees. The d
 from 1 MHz, where the density has flattened, and reads 349 uV at tt; the datasheet says that flicker
 noise below 1 MHz is left out. An explicit `op` ahead of `.noise` also made the noise analysis fail
 to converge, so the deck runs `.noise` first and the `op` for kT/C after it.
+
+## Output common mode from a fixed-current cmfb replica
+
+The whole circuit settled its outputs at vocm -4 mV (tt), -18 mV (ss_hot), -53 mV (ss_cold) and
++4 mV (ff_cold). The vcmref replica MN6 was one MC finger at a fixed 9.2 to 10.1 uA under a cascode
+of its own, 6 to 51 mV into triode, while MC1/MC2 sit saturated and take whatever M9 leaves beyond
+M11. That share follows the barrier lowering of the 0.13 um mirror and falls to 5.6 uA a finger at
+ss_cold. With the outputs forced to vocm by a bench servo, vcmc had to sit 3, 11, 32 and -3 mV away
+from vcmref (operating point, schematic). vcmref now comes from a third of an output leg in the bias
+cell: four M1 units into five M3 fingers copy a and b, and MR5, MR7, MR9, MR9c, MR11c and MR11
+repeat the leg at a third of its finger counts, with one MC finger (MRC) diode-connected under
+MR11c. The same servo then needs vcmc within 1.0 to 1.7 mV of vcmref at every corner, and the hold
+bench settles the outputs at vocm +4.5, +0.3, -0.4 and +9.7 mV at tt, ss_hot, ss_cold and ff_cold
+(extracted ota, final design).
+
+## Bias reference sink without a cascode
+
+MB3, which feeds the PMOS reference pref, sat at about 0.6 V of drain voltage against 0.2 V on the
+MB1 diode, so it carried 12.0, 11.0, 11.5 and 13.2 uA at tt, ss_hot, ss_cold and ff_cold, and the
+ncas, vcasn and vcmref branches copied the error. MB3 now has the cascode MB3c on ncas like MB1c.
+The plain MB3 had been kept to start ncas, so a start-up device MSU (0.5u/1u) runs from pref to ncas
+with its gate on ibias: with the mirrors off the bench current lifts ibias and MSU pulls pref down
+and ncas up, and in operation its gate sits 0.22 to 0.27 V under its source. MB3 now carries 10.11,
+10.02, 9.98 and 10.21 uA, and the margins bench reads the largest branch error (MB1, MB3, MB2, MP7
+and M17) as 0.84, 0.64, 0.87 and 2.10% at tt, ss_hot, ss_cold and ff_cold. The lower ncas leaves the booster sink M17 38 mV clear of triode at
+ss_cold (50 mV at tt).
+
+## Output legs at the swing peaks
+
+At ±0.4 V of output difference about vocm each stack has vdd/2 - 0.2 V, which is 0.34 V at ss_hot.
+PSP's saturation voltage of the 2 um fingers at 85 C does not fall below 129 mV however small the
+current (a gate sweep of single fingers at ss_hot), so two stacked devices can have at most about
+40 mV of margin each there, and about 10 to 20 mV at the leg currents that the slew rate needs. The
+`margins` bench forces the outputs to 0 and ±0.4 V with sources whose currents the input difference
+and vcmc servo to zero, and prints the least Vds - Vdsat of M5 to M12, the cascodes and MC1/MC2.
+
+| Attempt | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| vcasn and vcasp from pref currents into RN/MN4 and MP5/RP (as before) | 14.9 mV | -2.3 mV | 51.1 mV | 10.1 mV |
+| cascode gates swept with ideal sources, best of each corner | 56.6 mV | 7.9 mV | 51.7 mV | about 100 mV |
+| vcasn and vcasp from taps of rppd dividers on cascode replicas | 52.1 mV | 7.5 mV | 41.4 mV | 92.2 mV |
+
+The last row is built: vcasn is an M11c replica (MN4) on a tap of a divider from vdd and vcasp an
+M10c replica (MP5) above a divider to vss, so x11 and vdd - x10 follow the swing peaks with the
+supply. The 50 mV row stays unmet at ss_hot for the reason above and at ss_cold, where vcasp sits
+about 10 mV above its best value. The divider's long rppd segments from vdd stalled the operating
+point at -20 C in a bench copy, so they are split in segments of at most 30 um, and the margins deck
+reads the bench current from the mirror device instead of a 0 V source in series with ibias, which
+by itself made its operating point fail at ss_cold.
+
+## DC gain at the hot, low-supply crossings
+
+At ff, 1.08 V, 85 C with bcs passives the gain was 45.95 dB. Raising R1 to 7 um gave 47.8 dB but
+cut the phase margin at ff_cold from 61.1 to 56.1 degrees, and 0.3 um PMOS cascodes gave 47.6 dB
+with 1.5 degrees less margin (ota_ac crossing and loop_ac, extracted ota). The NMOS cascodes
+M11c/M12c are now 0.4 um, which raises the output resistance where MC and M11 run close to triode.
+
+## Held-output noise over 340 uV at tt
+
+The noise bench gives 370.2 uV at tt (ota 355.6 uV, kT/C 102.9 uV) with the replica bias and the
+landed ota (bias of commit 22a1d6a, extracted ota). The integrated noise goes with the input density
+times the closed-loop bandwidth, and the bandwidth is held by the settling at ss_hot, so the changes
+tried below moved it little. The figures are an open-loop .noise of the extracted ota at tt shaped by
+the closed loop with beta = 0.85, which reads 394.8 uV for the landed ota.
+
+| Attempt | Estimate at tt | Margin at ff_cold | Gain at ff, 1.08 V, 85 C |
+|---|---|---|---|
+| R1/R2 at 7 um | 413.5 uV | 56.1 deg | 47.8 dB |
+| R1/R2 at 5 um | 376.8 uV | 66.5 deg | 45.6 dB |
+| pair current 1.25 times (MB2 5 units into MP1 4 units, M17 5 units, M3/M4 24 fingers), R1 at 5 um | 375.6 uV | 64.4 deg | 46.2 dB |
+| R1 at 5 um, 0.3 um PMOS and 0.4 um NMOS cascodes | 380.7 uV | 64.7 deg | 47.2 dB |
+
+The last two found no operating point in loop_ac at ss_cold, and none reaches the 325 uV of ota
+noise that 340 uV in total needs, so the ota keeps its first stage. With the final bias and 0.4 um
+NMOS cascodes the noise deck itself finds no operating point at tt (gmin and source stepping fail),
+so no figure of the final design is given here.
+
+## Hold-loop margin against the 63 degree target
+
+With the final design the loop_ac bench gives 64.3, 68.1, 62.3 and 60.7 degrees at tt, ss_hot,
+ss_cold and ff_cold (extracted ota with fingers joined, bias on the schematic). The locked 60 degrees
+hold, but ss_cold and ff_cold miss the 63 degree target, and an extraction that keeps each finger's
+gate fringe capacitance is expected to cost about 1.8 degrees more. R1/R2 at 5 um would give about
+5 degrees at ff_cold at a cost of 1.2 dB of gain at the hot, low-supply crossings.
