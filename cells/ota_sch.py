@@ -26,8 +26,8 @@ sink_fingers = 20
 device("nmos", "M3", 1300, 0, {"d": "a", "g": "c", "s": "vss"}, "20 fingers carry M1 plus M15 current at the output-leg density",
        w=f"{2 * sink_fingers}u", l="0.3u", ng=sink_fingers)
 device("nmos", "M4", 1300, 200, {"d": "b", "g": "c", "s": "vss"}, w=f"{2 * sink_fingers}u", l="0.3u", ng=sink_fingers)
-device("rppd", "R1", 1500, 0, {"p": "a", "m": "c"}, "sets A1 and the gate drive, pole at A above 3x crossover", w="1e-6", l="6e-6")
-device("rppd", "R2", 1500, 200, {"p": "b", "m": "c"}, w="1e-6", l="6e-6")
+device("rppd", "R1", 1500, 0, {"p": "a", "m": "c"}, "5u: A1 low enough for 63 degrees at ff_cold, pole at A above 3x crossover", w="1e-6", l="5e-6")
+device("rppd", "R2", 1500, 200, {"p": "b", "m": "c"}, w="1e-6", l="5e-6")
 
 # booster: sense, inversion, bias
 device("rppd", "R3", 1700, 0, {"p": "inp", "m": "s"}, "500k keeps hold droop tau near 90 us", w="0.5e-6", l="960e-6")

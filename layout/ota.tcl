@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 set sink_fingers 20
 set sink_length 0.3
 set load_width 1
-set load_length 6
+set load_length 5
 set load_units 2
 set sense_width 0.5
 set sense_length 960

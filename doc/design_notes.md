@@ -721,3 +721,22 @@ ss_cold and ff_cold (extracted ota with fingers joined, bias on the schematic). 
 hold, but ss_cold and ff_cold miss the 63 degree target, and an extraction that keeps each finger's
 gate fringe capacitance is expected to cost about 1.8 degrees more. R1/R2 at 5 um would give about
 5 degrees at ff_cold at a cost of 1.2 dB of gain at the hot, low-supply crossings.
+
+## Hold-loop margin under 60 degrees at ff_cold after the merge
+
+With the new bias and the 0.4 um output cascodes on the redrawn ota, whose joined netlist keeps the
+whole gate fringe, `loop_ac` read 58.59 degrees at ff_cold and 60.32 at ss_cold, against the 60
+degree row (`signoff sim` of e180c5e). Each change had cost 2 to 3 degrees on its own. Putting the
+cascodes back to 0.3 um gave 59.08 at ff_cold, so the loss was the pole at A and B. R1/R2 of 5 um
+in place of 6 um lower A1 and move that pole up: 64.23 at ff_cold, 67.54 at tt, 70.92 at ss_hot and
+65.85 at ss_cold. The DC gain falls about 1.3 dB (50.13, 47.20, 52.57 and 52.27 dB), and the lowest
+crossing is 46.18 dB at ff, 1.08 V, 85 C (`measure.crossings --bench ota_ac`), inside the 45 dB
+row but short of the 47 dB design target. R1/R2 at 5.5 um with 0.3 um cascodes gave 61.8 degrees at
+ff_cold, too close to the row, so the margin was taken over the crossing target.
+
+With R1/R2 at 5 um the hold-loop operating point failed at ss_cold (gmin and source stepping, a
+singular matrix in the vcasp divider), as the old nodeset still named the bias levels of the
+previous bias cell. The nodeset of the ac fixtures now carries the new bias levels, and the hold
+loop gives every node 1 TOhm to ground, which moved no printed figure at ff_cold, tt or ss_hot. The
+noise deck, whose open-loop copy of the ota found no operating point at tt, gets a nodeset for
+that copy's outputs and control node.
