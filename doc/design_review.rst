@@ -5,8 +5,11 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
 the plan and who tried to break it with worked cases. A second reading of the plan and the
 specification followed with three more cases (R10 to R12). A review of the landed schematic then
 measured five more (R13 to R17), and their fixes brought two further cases (R18 and R19). The
-model, the test mode and their benches brought the last two (R20 and R21). Every case below was
-accepted. None of them eased a requirement.
+model, the test mode and their benches brought two more (R20 and R21). A review of the signed-off
+design, reading its netlists and simulating them, found the last sixteen (R22 to R37), in the
+benches, in the extracted netlist that is signed off, in the drawing of the core and in the
+circuit. Every case below was accepted, and three of them (R24, R34 and R36) stand unmet on the
+pending list. None of them eased a requirement.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +252,41 @@ accepted. None of them eased a requirement.
      - One row D CC1 CR1 CR2 CC2 D with dummies on vss, both pairs centred on the axis, and the
        shared tracks and rails drawn from edge to edge.
      - ``make pairs`` (r1b and r2b 5.396 fF each), ``signoff run signoff/cmfb.toml``
+   * - R33
+     - The CMFB reference replica MN6 ran in triode at a fixed current while MC1/MC2, which it
+       copies, were saturated, so the outputs settled 4 to 53 mV from vocm (-53 mV at ss_cold).
+     - costs swing at the peaks, degrades SFDR at the slow corners
+     - vcmref comes from a copy of an output leg at a third of its finger counts, with one MC finger
+       diode-connected under its cascode, so the reference sees the drains that MC1/MC2 see.
+     - ``output_cm`` (``hold``, ±20 mV at every corner)
+   * - R34
+     - With the outputs forced to ±0.4 V at vocm, M9c to M12c sat 1 mV into triode at ss_hot and
+       MC1/MC2, M9/M10 and M11/M12 only 28 to 44 mV from it. M9/M10 sat at 20 mV at ff_cold.
+     - degrades gain and SFDR at the swing peaks
+     - vcasn and vcasp come from taps of rppd dividers on cascode replicas, so the cascode drains
+       follow the swing peaks with the supply. At ss_hot each stack has 0.34 V and PSP's
+       saturation voltage stays above 129 mV per device at any current, so 50 mV is out of reach
+       there. Three attempts are recorded in the design notes.
+     - ``leg_margin`` (``margins``), pending at ss_hot and ss_cold
+   * - R35
+     - MB3 had no cascode and sat at about 0.6 V of drain voltage, so the PMOS reference carried
+       12.0, 11.0, 11.5 and 13.2 uA for 10 uA, and the ncas, vcasn and vcmref branches followed.
+     - bias currents off by up to 32%
+     - MB3 has the cascode MB3c like MB1, and a start-up device MSU lifts ncas while the mirrors
+       are off.
+     - ``bias_error`` (``margins``, 5% at every corner), ``startup``
+   * - R36
+     - The hold-output noise at tt, estimated as in R22, is about 375 uV against the 340 uV budget.
+       M3/M4, M15/M16 and M1/M2 give most of it, and M15/M16 must keep gm equal to gm1.
+     - misses the noise budget
+     - Four resizings are recorded in the design notes, and none reached 340 uV without losing an
+       operating point or the margin. The row stands on the pending list with its figure.
+     - ``noise`` at tt, pending
+   * - R37
+     - The DC gain at ff, 1.08 V, 85 C with bcs passives was 45.95 dB. The resizing for R33 to R35
+       then left the hold-loop margin at 58.6 degrees at ff_cold on the redrawn, faithfully joined
+       ota.
+     - gain short of its crossing target, and a missed margin row
+     - M11c/M12c are 0.4 um, and R1/R2 are 5 um, which gives 64.2 degrees at ff_cold. The lowest
+       crossing is then 46.2 dB, inside the 45 dB row and short of the 47 dB target.
+     - ``loop_ac`` at every corner, ``make crossings``
