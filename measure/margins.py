@@ -165,6 +165,7 @@ def measure(argv):
         with_currents = index == 0
         deck = text.replace("@HEADER@", str(Path(os.environ["SIGNOFF_HEADER"]).resolve()))
         deck = deck.replace("@NETLIST@", str(netlist.resolve())).replace("@TARGET@", f"{target:g}")
+        deck = deck.replace("@STEP@", f"{target / 20 if target else 0.01:g}")
         deck = deck.replace("@PROBES@", probe_lines(netlist.read_text(), with_currents))
         printed = run_deck(folder / f"{template.stem}_{index}{template.suffix}", deck)
         values = parse_log(printed, expected_keys(with_currents))

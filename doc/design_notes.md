@@ -740,3 +740,15 @@ previous bias cell. The nodeset of the ac fixtures now carries the new bias leve
 loop gives every node 1 TOhm to ground, which moved no printed figure at ff_cold, tt or ss_hot. The
 noise deck, whose open-loop copy of the ota found no operating point at tt, gets a nodeset for
 that copy's outputs and control node.
+
+## Margins bench hanging at ss_cold
+
+With R1/R2 at 5 um the operating point of the margins deck at ss_cold failed at -0.4 V of forced
+output difference, and with the first nodeset it hung for minutes in gmin stepping. The servo
+sources that null the forcing currents make a stiff loop, and neither larger step counts, a higher
+gmin nor a supply-ramped transient (time step too small) got through. The deck now solves the
+operating point at zero difference, where it converges, and reaches the target by a dc sweep in
+twenty steps, with the nodeset at the new bias levels and 1 TOhm on every node. The figures at the
+four corners equal those of the earlier operating points where both ran (52.1, 7.5, 41.4 and
+92.2 mV, `signoff sim` of the margins bench). The residual of the servos is now checked over the
+whole sweep.
