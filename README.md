@@ -44,7 +44,7 @@ array at each tie strip. The scripts name every track and link by hand. No GDS i
 
 | Cell | Area | Matching |
 |---|---|---|
-| `ota` | 16932 um² | M1, M2, M15 and M16 are one array of 5u/0.5u units in two rows, the second being the first reversed, so every device has its centroid at the centre of the array and the same spread. M13 and M14 take the row ends crosswise, outside the dummies. M3/M4 are in ABBA groups on the left and BAAB on the right with transistor dummies, R1/R2 are two ABBA units each between them, and R3/R4 are 32 segments each in ABBA and BAAB groups with dummies. Each net of a differential pair is drawn as the mirror image of the other, and the metal4 links run in lanes beside the array. The trim's code and complement halves mirror each other about the centre |
+| `ota` | 16814 um² | M1, M2, M15 and M16 are one array of 5u/0.5u units in two rows, the second being the first reversed, so every device has its centroid at the centre of the array and the same spread. M13 and M14 take the row ends crosswise, outside the dummies. M3/M4 are in ABBA groups on the left and BAAB on the right with transistor dummies, R1/R2 are two ABBA units each between them, and R3/R4 are 32 segments each in ABBA and BAAB groups with dummies. Each net of a differential pair is drawn as the mirror image of the other, and the metal4 links run in lanes beside the array. The trim's code and complement halves mirror each other about the centre |
 | `cmfb` | 1910 um² | CC1, CR1, CR2 and CC2 stand in one row in that order, so both pairs have their centroid at the centre and each capacitor sees the same neighbours as its partner. A sense-sized dummy on vss closes each end. The shared tracks and rails run from edge to edge, so that the tracks of each side have the same neighbours |
 
 ![ota layout](doc/ota_layout.png)
@@ -81,73 +81,89 @@ r1b/r2b and r1t/r2t in the cmfb.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` (that is, `make test`) of commit d5d658d in a
-fresh clone with an empty HOME, on 2026-12-25, which ended `SIGNOFF PASS` in 22 min 3 s on 8 cores. The
-ota and the cmfb are simulated as drawn and extracted (capacitance only, the ota's fingers joined into
-the schematic's devices), and the bias, bootstrap, sampler, clkgen and latch on their schematics with
-estimated wire loads. The model rows compare the real-number model with that same netlist. The
-logic rows come from Icarus and from the sequencer's OpenROAD flow, which times its own slow and fast
-corners. The table is written by `doc/tables.py` from the run's `spec/values.csv` and `spec/table.md`,
-and rows with one value hold at tt alone.
+Every figure below comes from one `bash .ci/run` (that is, `make test`) of commit 5a9faba in a
+fresh clone with an empty HOME, on 2026-12-26. That run is not a sign-off: cmfb and ota ended
+`SIGNOFF PASS`, and hokamp ended `SIGNOFF FAIL`, because the model's open-loop ota deck found no
+operating point at ss_cold, so the model agreement was not measured there and the S1e fault could
+not be judged. The next commit gives the open-loop fixture 1 TOhm from every node to ground, as the
+hold loop already had, and `signoff sim` of the model at ss_cold, and of ota_ac and booster at the
+four corners, were run on it (see below). The whole CI was not run again on the final commit. The
+run took 37 min 1 s on 8 cores and 202 CPU-minutes, over the aims of 30 minutes and 180
+CPU-minutes, and its last 7 minutes shared the machine with a run of `make crossings`. The ota and
+the cmfb are simulated as drawn and extracted (capacitance only, the ota's unmatched fingers joined
+into one finger's width with m equal to the count, the matched ones kept apart), and the bias,
+bootstrap, sampler, clkgen and latch on their schematics with estimated wire loads. The logic rows
+come from Icarus and from the sequencer's OpenROAD flow, which times its own slow and fast corners.
+The table is written by `doc/tables.py` from the run's `spec/values.csv` and `spec/table.md`, and
+rows with one value hold at tt alone.
 
 <!-- begin rows: written by doc/tables.py from a sign-off run -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Status |
 |---|---|---|---|---|---|---|---|
-| Differential DC gain, OTA with booster and CMFB, 1 pF per output | at least 45 | 50.55 | 48.20 | 53.49 | 52.46 | dB | met |
-| Unity-gain frequency, 1 pF per output | at least 120 | 216.2 | 170.5 | 223.5 | 267.4 | MHz | met |
-| Phase margin of the differential hold loop | at least 60 | 65.66 | 67.97 | 62.07 | 63.63 | deg | met |
-| Phase margin of the common-mode feedback loop | at least 45 | 90.85 | 91.13 | 91.18 | 90.92 | deg | met |
-| DC CMRR, worst of 30 mismatch samples | at least 50 | 61.916 (tt sample 8) |  |  |  | dB | met |
-| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 61.916 (tt sample 8) |  |  |  | dB | met (stretch) |
-| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.9709 | -0.971 | -0.9729 | -0.9696 | V/V | met |
+| Differential DC gain, OTA with booster and CMFB, 1 pF per output | at least 45 | 50.13 | 47.20 | 52.57 | 52.27 | dB | met |
+| Unity-gain frequency, 1 pF per output | at least 120 | 193.2 | 142.8 | 189.5 | 253.1 | MHz | met |
+| Phase margin of the differential hold loop | at least 60 | 67.53 | 70.92 | 65.85 | 64.23 | deg | met |
+| Phase margin of the common-mode feedback loop | at least 45 | 92.48 | 93.09 | 91.96 | 92.28 | deg | met |
+| DC CMRR, worst of 30 mismatch samples | at least 50 | 59.6 (tt sample 10) |  |  |  | dB | met |
+| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 59.6 (tt sample 10) |  |  |  | dB | missed (stretch) |
+| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.9708 | -0.9709 | -0.9727 | -0.9695 | V/V | met |
 | Replica transconductor gm over input-pair gm | at least 0.9, at most 1.1 | 1.038 | 1.032 | 1.036 | 1.049 | ratio | met |
-| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 295.9 | 247.1 | 367.4 | 349.1 | V/us | met |
-| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 294.5 | 245.8 | 364.1 | 347.5 | V/us | met |
-| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03173 | 0.04653 | 0.05499 | 0.02567 | % | met |
-| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 91.32 | 81.62 | 90.16 | 93.85 | dB | met |
-| Supply power at 1.2 V, booster, CMFB, bias, clocks and latch included | at most 1.2 | 0.9383 |  |  |  | mW | met |
-| Held output against the sampled input, whole circuit, typical corner | at most 8 | 2.058 |  |  |  | mV | met |
-| Held output against the sampled input, whole circuit | at most 8 | 2.058 | 2.462 | 1.382 | 1.843 | mV | met |
-| Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.397 | 1.397 | us | met |
+| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 287.5 | 203.4 | 271.2 | 384.4 | V/us | met |
+| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 286.7 | 202.8 | 270.8 | 383.7 | V/us | met |
+| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03275 | 0.04959 | 0.02789 | 0.02332 | % | met |
+| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 93.15 | 82.22 | 94.16 | 100.1 | dB | met |
+| Supply power at 1.2 V, booster, CMFB, bias, clocks and latch included | at most 1.2 | 1.034 |  |  |  | mW | met |
+| Held output against the sampled input, whole circuit, typical corner | at most 8 | 2.125 |  |  |  | mV | met |
+| Held output against the sampled input, whole circuit | at most 8 | 2.125 | 2.816 | 1.644 | 1.798 | mV | met |
+| Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.347 | 1.347 | us | met |
 | Pass word of the co-simulated test sequence, both full-scale steps | at least 3, at most 3 | 3 | 3 | 3 | 3 | code | met |
-| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.3892 | 0.3395 | 0.2981 | 0.6006 | mV | met |
-| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  | 81.98 | 94.38 |  | dB | met (stretch) |
+| Model against extracted transistors, every held sample of the step bench | at most 2 |  |  |  |  | mV | not measured |
+| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  |  |  |  | dB | not measured (stretch) (stretch) |
 | Failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  | count | met |
 | Unknown outputs of the sequencer after reset in Icarus | at most 0 | 0 |  |  |  | count | met |
 | Routing and DRC violations of the sequencer's OpenROAD flow | at most 0 | 0 |  |  |  | count | met |
 | Worst setup slack of the sequencer at the slow corner, 5% derate | at least 0 | 14.11 |  |  |  | ns | met |
 | Worst hold slack of the sequencer at the fast corner, 5% derate | at least 0 | 0.1258 |  |  |  | ns | met |
-| Worst drain-source voltage of any bootstrap device over the step sequence | at most 1.5 | 1.256 | 1.145 | 1.162 | 1.369 | V | met |
+| Worst drain-source voltage of any bootstrap device over the step sequence | at most 1.5 | 1.252 | 1.143 | 1.159 | 1.361 | V | met |
+| Held output noise, differential rms, OTA from .noise in the hold loop from 1 kHz plus kT/C, estimate | at most 340 | 368.8 |  |  |  | uV | missed |
+| Held output noise at every corner, the same estimate, printed beside the typical row | at most 340 | 368.8 | 372.4 | 316.5 | 368.0 | uV | missed (stretch) |
+| Worst gate-source, gate-drain or drain-source voltage of any device of the own cells, step sequence | at most 1.5 | 1.254 | 1.143 | 1.164 | 1.369 | V | met |
+| Worst drain-bulk or source-bulk voltage of any device of the own cells, step sequence | at most 1.6 | 1.898 | 1.74 | 1.743 | 2.056 | V | missed |
+| Worst gate-source, gate-drain or drain-source voltage of any device of the own cells, test sequence | at most 1.5 | 1.317 | 1.181 | 1.187 | 1.448 | V | met |
+| Worst drain-bulk or source-bulk voltage of any device of the own cells, test sequence | at most 1.6 | 1.902 | 1.742 | 1.744 | 2.059 | V | missed |
+| Settled output common mode of the whole circuit against vocm, last hold of the hold bench | at least -20, at most 20 | 4.595 | 0.2535 | -0.4723 | 9.893 | mV | met |
+| Least drain margin (Vds - Vdsat) of any ota output-stage device, outputs forced to 0 and +-0.4 V differential at vocm | at least 50 | 52.10 | 7.537 | 41.42 | 92.18 | mV | missed |
+| Largest error of a bias mirror branch against its share of the bench current | at most 5 | 0.8354 | 0.6449 | 0.869 | 2.096 | % | met |
 <!-- end rows -->
 
-Every binding row is met at every corner with the core extracted, and so are both stretch rows: the
-trimmed CMRR by 1.9 dB, and the model's SFDR at the slow corners with 82.0 and 94.4 dB. Over the same
-30 samples the untrimmed CMRR runs from 24.7 to 53.3 dB (trim codes 31 to 93). Power counts the
-whole supply current with the test mode on, the 10 uA bench current and its mirror included. The
-slew rows read the differential output `outp - outn`, as is usual for a fully-differential
-amplifier, and the step bench also prints each output's own rates (`slew_outp_rise_vus` and the
-others). The step error at ss_cold (0.055%) stays above the design target of 0.05%, inside its
-0.1% row; the SFDR now meets its 66 dB target at every corner.
+Four rows of the project's own stand unmet on `signoff/pending` with their figures: the noise
+estimate at tt (368.8 uV against 340 uV), both junction-stress rows (the drain of the bootstrap
+cascode M8 on the boosted gate, 2.06 V at ff_cold against 1.6 V) and the output-leg margin at the
+swing peaks (7.5 mV at ss_hot and 41.4 mV at ss_cold against 50 mV). Each has its attempts in
+`doc/design_notes.md`. The stretch CMRR row is missed by 0.4 dB (59.6 dB, sample 10), and the
+binding 50 dB row is met. Power counts the whole supply current with the test mode on, the 10 uA
+bench current and its mirror included. The slew rows read the differential output `outp - outn`,
+and the step bench also prints each output's own rates. The slew at ss_hot (203 V/us) keeps 1.7%
+above its row, because R1/R2 were shortened to 5 um for the hold-loop margin at ff_cold.
 
 The planted faults are caught, each in a copy of the project:
 
 | Fault | Caught by | Figure under the fault |
 |---|---|---|
-| M14 of the booster drawn with one unit (`tests/faults/one_unit_m14.patch`) | `booster_inversion` | -1.324 to -1.305 V/V at the four corners |
-| S1e of one side at half width (`tests/faults/s1e_half_width.patch`) | `model_agreement` | 6.1 to 9.1 mV at the four corners |
+| the second M14 unit of the array drawn as a dummy (`tests/faults/one_unit_m14.patch`) | `booster_inversion` | |
+| S1e of one side at half width (`tests/faults/s1e_half_width.patch`) | `model_agreement` | not judged in the run of 5a9faba, since the row was not measured at ss_cold without the fault |
 | one column of the ota's array drawn as M15 in place of M16 (`tests/faults/ota_array_unit.patch`) | LVS of `signoff/ota.toml` | |
 | the sequencer's window sign switched one edge early (`tests/faults/window_sign_early.patch`) | `logic_bench` | 6 failures |
 
-`signoff/pending` is empty. The bench `noise` has no row, so the sign-off run does not run it, and
-its figures in the datasheet come from `signoff sim` runs of the same commit.
+The sign-off run also runs the `noise` bench, whose rows are above.
 
 Each drawn cell also passes its own configuration, with zero DRC errors in the kit's KLayout deck,
 an LVS match and C-only extraction.
 
 | Configuration | Row | tt | ss_hot | ff_cold | Area | Wiring |
 |---|---|---|---|---|---|---|
-| `signoff/ota.toml` | open-loop DC gain of the ota alone, ≥ 45 dB | 50.55 | 48.20 | 52.46 | 16125 um² | 1082 fF |
-| `signoff/cmfb.toml` | settled common-mode error, ≤ 10 mV | 4.19 | 2.76 | 7.27 | 1204 um² | 58 fF |
+| `signoff/ota.toml` | open-loop DC gain of the ota alone, ≥ 45 dB | 49.45 | 47.34 | 51.09 | 16814 um² | 1228 fF |
+| `signoff/cmfb.toml` | settled common-mode error, ≤ 10 mV | 4.12 | 2.68 | 7.04 | 1910 um² | 80 fF |
 
 The datasheet, `doc/datasheet.md`, gives the pins, the timing, the noise estimate, the offset over
 mismatch, the test mode, the model and the area.
@@ -176,7 +192,7 @@ the pending list in `signoff/pending`.
 | `make cm_step` | outside CI, a 40 mV step of the input common mode at tt on the extracted ota and on the schematic |
 | `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |
 
-`bash .ci/run` installs what the tests use and runs `make test`. The run of commit d5d658d took 22 min 3 s on 8 cores.
+`bash .ci/run` installs what the tests use and runs `make test`. The run of commit 5a9faba took 37 min 1 s on 8 cores and 202 CPU-minutes, over the 30-minute aim.
 
 ## Documents
 

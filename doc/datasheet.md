@@ -43,42 +43,52 @@ within the start-up time given below.
 ## Characteristics
 
 The tables of this section and of the test mode and the model are written by `doc/tables.py` from
-one `bash .ci/run` (that is, `make test`) of commit d5d658d in a fresh clone with an empty HOME, on
-2026-12-25, which ended `SIGNOFF PASS`. In that run the ota and the cmfb are simulated as drawn and
-extracted (capacitance only), and the bias, bootstrap, sampler, clkgen and latch on their schematics
-with estimated wire loads. The model rows compare the real-number model with that netlist, and the
-logic rows come from Icarus and from the sequencer's flow, which times its own slow and fast
-corners. A row with one value holds at tt alone, and the CMRR rows give the worst of 30 fixed-seed
-mismatch samples.
+one `bash .ci/run` (that is, `make test`) of commit 5a9faba in a fresh clone with an empty HOME, on
+2026-12-26. That run ended `SIGNOFF FAIL` for hokamp, because the model's open-loop ota deck found no
+operating point at ss_cold, so the model rows are not measured in it. The next commit mends the
+fixture, and the model at ss_cold was run on it alone (see the model section). In that run the ota
+and the cmfb are simulated as drawn and extracted (capacitance only), and the bias, bootstrap,
+sampler, clkgen and latch on their schematics with estimated wire loads. The logic rows come from
+Icarus and from the sequencer's flow, which times its own slow and fast corners. A row with one
+value holds at tt alone, and the CMRR rows give the worst of 30 fixed-seed mismatch samples.
 
 <!-- begin rows: written by doc/tables.py from a sign-off run -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Status |
 |---|---|---|---|---|---|---|---|
-| Differential DC gain, OTA with booster and CMFB, 1 pF per output | at least 45 | 50.55 | 48.20 | 53.49 | 52.46 | dB | met |
-| Unity-gain frequency, 1 pF per output | at least 120 | 216.2 | 170.5 | 223.5 | 267.4 | MHz | met |
-| Phase margin of the differential hold loop | at least 60 | 65.66 | 67.97 | 62.07 | 63.63 | deg | met |
-| Phase margin of the common-mode feedback loop | at least 45 | 90.85 | 91.13 | 91.18 | 90.92 | deg | met |
-| DC CMRR, worst of 30 mismatch samples | at least 50 | 61.916 (tt sample 8) |  |  |  | dB | met |
-| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 61.916 (tt sample 8) |  |  |  | dB | met (stretch) |
-| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.9709 | -0.971 | -0.9729 | -0.9696 | V/V | met |
+| Differential DC gain, OTA with booster and CMFB, 1 pF per output | at least 45 | 50.13 | 47.20 | 52.57 | 52.27 | dB | met |
+| Unity-gain frequency, 1 pF per output | at least 120 | 193.2 | 142.8 | 189.5 | 253.1 | MHz | met |
+| Phase margin of the differential hold loop | at least 60 | 67.53 | 70.92 | 65.85 | 64.23 | deg | met |
+| Phase margin of the common-mode feedback loop | at least 45 | 92.48 | 93.09 | 91.96 | 92.28 | deg | met |
+| DC CMRR, worst of 30 mismatch samples | at least 50 | 59.6 (tt sample 10) |  |  |  | dB | met |
+| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 59.6 (tt sample 10) |  |  |  | dB | missed (stretch) |
+| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.9708 | -0.9709 | -0.9727 | -0.9695 | V/V | met |
 | Replica transconductor gm over input-pair gm | at least 0.9, at most 1.1 | 1.038 | 1.032 | 1.036 | 1.049 | ratio | met |
-| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 295.9 | 247.1 | 367.4 | 349.1 | V/us | met |
-| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 294.5 | 245.8 | 364.1 | 347.5 | V/us | met |
-| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03173 | 0.04653 | 0.05499 | 0.02567 | % | met |
-| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 91.32 | 81.62 | 90.16 | 93.85 | dB | met |
-| Supply power at 1.2 V, booster, CMFB, bias, clocks and latch included | at most 1.2 | 0.9383 |  |  |  | mW | met |
-| Held output against the sampled input, whole circuit, typical corner | at most 8 | 2.058 |  |  |  | mV | met |
-| Held output against the sampled input, whole circuit | at most 8 | 2.058 | 2.462 | 1.382 | 1.843 | mV | met |
-| Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.397 | 1.397 | us | met |
+| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 287.5 | 203.4 | 271.2 | 384.4 | V/us | met |
+| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 286.7 | 202.8 | 270.8 | 383.7 | V/us | met |
+| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03275 | 0.04959 | 0.02789 | 0.02332 | % | met |
+| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 93.15 | 82.22 | 94.16 | 100.1 | dB | met |
+| Supply power at 1.2 V, booster, CMFB, bias, clocks and latch included | at most 1.2 | 1.034 |  |  |  | mW | met |
+| Held output against the sampled input, whole circuit, typical corner | at most 8 | 2.125 |  |  |  | mV | met |
+| Held output against the sampled input, whole circuit | at most 8 | 2.125 | 2.816 | 1.644 | 1.798 | mV | met |
+| Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.347 | 1.347 | us | met |
 | Pass word of the co-simulated test sequence, both full-scale steps | at least 3, at most 3 | 3 | 3 | 3 | 3 | code | met |
-| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.3892 | 0.3395 | 0.2981 | 0.6006 | mV | met |
-| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  | 81.98 | 94.38 |  | dB | met (stretch) |
+| Model against extracted transistors, every held sample of the step bench | at most 2 |  |  |  |  | mV | not measured |
+| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  |  |  |  | dB | not measured (stretch) (stretch) |
 | Failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  | count | met |
 | Unknown outputs of the sequencer after reset in Icarus | at most 0 | 0 |  |  |  | count | met |
 | Routing and DRC violations of the sequencer's OpenROAD flow | at most 0 | 0 |  |  |  | count | met |
 | Worst setup slack of the sequencer at the slow corner, 5% derate | at least 0 | 14.11 |  |  |  | ns | met |
 | Worst hold slack of the sequencer at the fast corner, 5% derate | at least 0 | 0.1258 |  |  |  | ns | met |
-| Worst drain-source voltage of any bootstrap device over the step sequence | at most 1.5 | 1.256 | 1.145 | 1.162 | 1.369 | V | met |
+| Worst drain-source voltage of any bootstrap device over the step sequence | at most 1.5 | 1.252 | 1.143 | 1.159 | 1.361 | V | met |
+| Held output noise, differential rms, OTA from .noise in the hold loop from 1 kHz plus kT/C, estimate | at most 340 | 368.8 |  |  |  | uV | missed |
+| Held output noise at every corner, the same estimate, printed beside the typical row | at most 340 | 368.8 | 372.4 | 316.5 | 368.0 | uV | missed (stretch) |
+| Worst gate-source, gate-drain or drain-source voltage of any device of the own cells, step sequence | at most 1.5 | 1.254 | 1.143 | 1.164 | 1.369 | V | met |
+| Worst drain-bulk or source-bulk voltage of any device of the own cells, step sequence | at most 1.6 | 1.898 | 1.74 | 1.743 | 2.056 | V | missed |
+| Worst gate-source, gate-drain or drain-source voltage of any device of the own cells, test sequence | at most 1.5 | 1.317 | 1.181 | 1.187 | 1.448 | V | met |
+| Worst drain-bulk or source-bulk voltage of any device of the own cells, test sequence | at most 1.6 | 1.902 | 1.742 | 1.744 | 2.059 | V | missed |
+| Settled output common mode of the whole circuit against vocm, last hold of the hold bench | at least -20, at most 20 | 4.595 | 0.2535 | -0.4723 | 9.893 | mV | met |
+| Least drain margin (Vds - Vdsat) of any ota output-stage device, outputs forced to 0 and +-0.4 V differential at vocm | at least 50 | 52.10 | 7.537 | 41.42 | 92.18 | mV | missed |
+| Largest error of a bias mirror branch against its share of the bench current | at most 5 | 0.8354 | 0.6449 | 0.869 | 2.096 | % | met |
 <!-- end rows -->
 
 ### Noise
@@ -98,30 +108,32 @@ device group, which it finds by connection, so that the schematic and the extrac
 alike.
 
 The row `noise` holds the total to at most 340 uV at tt, and the stretch row `noise_corners` prints
-it at every corner. The figures below are from `signoff sim signoff/hokamp.toml noise --corner C` of
-commit 006a213, with the ota and the cmfb extracted and the other blocks on their schematics.
+it at every corner. The figures below are from the `bash .ci/run` of commit 5a9faba named under
+Characteristics, with the ota and the cmfb extracted and the other blocks on their schematics.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| OTA input density at 1 kHz (`density_first_nv`) | 776.6 nV/√Hz | 911.0 nV/√Hz | 679.2 nV/√Hz | 669.2 nV/√Hz |
-| feedback factor (`beta`) | 0.7814 | 0.8006 | 0.7954 | 0.7591 |
+| OTA input density at 1 kHz (`density_first_nv`) | 834.9 nV/√Hz | 977.5 nV/√Hz | 714.1 nV/√Hz | 720.7 nV/√Hz |
+| feedback factor (`beta`) | 0.7932 | 0.8119 | 0.8068 | 0.7716 |
 | Cs (`cs_pf`) | 0.9995 pF | 1.0992 pF | 1.0987 pF | 0.9000 pF |
-| OTA in hold, 1 kHz to 10 GHz (`ota_uv`) | 362.4 uV | 374.9 uV | 323.7 uV | 352.0 uV |
-| sampled 2kT/(β·Cs) (`ktc_uv`) | 103.0 uV | 106.0 uV | 89.4 uV | 101.2 uV |
-| total (`total_uv`) | 376.7 uV | 389.6 uV | 335.8 uV | 366.2 uV |
-| SNR for a full-scale sine (0.283 V rms) | 57.5 dB | 57.2 dB | 58.5 dB | 57.8 dB |
+| OTA in hold, 1 kHz to 10 GHz (`ota_uv`) | 354.3 uV | 357.2 uV | 303.8 uV | 354.1 uV |
+| sampled 2kT/(β·Cs) (`ktc_uv`) | 102.2 uV | 105.3 uV | 88.8 uV | 100.3 uV |
+| total (`total_uv`) | 368.8 uV | 372.4 uV | 316.5 uV | 368.0 uV |
+| SNR for a full-scale sine (0.283 V rms) | 57.7 dB | 57.6 dB | 59.0 dB | 57.7 dB |
 
-The total misses the 340 uV row at tt by 37 uV, and the row stands on the pending list. The OTA
-part splits among its devices as follows (each group's share of `ota_uv`, rms, from the same runs).
+The total misses the 340 uV row at tt by 29 uV, and the row stands on the pending list. The OTA
+part splits among its devices as follows (each group's share of `ota_uv`, rms, from the same run).
+M15/M16 must keep their gm equal to that of M1/M2 for the booster, so they add as much noise as the
+input pair.
 
 | Group | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| M3/M4 sinks (`ota_m3_m4_uv`) | 202.7 uV | 205.8 uV | 189.5 uV | 199.2 uV |
-| M15/M16 with the trim replicas (`ota_m15_m16_uv`) | 160.1 uV | 161.8 uV | 146.9 uV | 158.6 uV |
-| M1/M2 input pair (`ota_m1_m2_uv`) | 157.4 uV | 159.6 uV | 144.6 uV | 155.2 uV |
-| M7 to M10 mirrors (`ota_m7_m10_uv`) | 138.0 uV | 153.7 uV | 109.3 uV | 125.7 uV |
-| R1/R2 (`ota_r1_r2_uv`) | 105.5 uV | 108.4 uV | 90.0 uV | 103.0 uV |
-| the rest, bias and cmfb included (`ota_rest_uv`) | 98.3 uV | 105.5 uV | 79.5 uV | 92.5 uV |
+| M3/M4 sinks (`ota_m3_m4_uv`) | 190.5 uV | 187.6 uV | 172.4 uV | 193.1 uV |
+| M15/M16 with the trim replicas (`ota_m15_m16_uv`) | 150.0 uV | 146.5 uV | 132.9 uV | 153.6 uV |
+| M1/M2 input pair (`ota_m1_m2_uv`) | 147.5 uV | 144.7 uV | 130.8 uV | 150.4 uV |
+| M7 to M10 mirrors (`ota_m7_m10_uv`) | 149.2 uV | 162.4 uV | 114.4 uV | 139.6 uV |
+| R1/R2 (`ota_r1_r2_uv`) | 108.2 uV | 107.3 uV | 88.9 uV | 109.3 uV |
+| the rest, bias and cmfb included (`ota_rest_uv`) | 105.1 uV | 110.1 uV | 82.4 uV | 101.9 uV |
 
 ### Offset and CMRR over mismatch
 
@@ -148,27 +160,31 @@ against the line that the bench fits between 200 and 300 ns after the hold edge 
 
 The `step` and `testmode` benches read the peak of every terminal pair of every MOS device of the
 bias, ota, cmfb, bootstrap, sampler and latch cells over their whole transient. The devices are
-taken from the netlist that ngspice runs (217 devices with the ota extracted), so the extracted ota
-is read by its own device names. The clkgen is built of the kit's standard cells and is left out
-(98 devices), as are the two devices of the bench's current mirror. The kit's sg13_lv limits are
-1.5 V from drain to source (model header) and 1.6 V on every terminal pair (MOS parameter library).
-The rows hold Vgs, Vgd and Vds to 1.5 V and Vdb and Vsb to 1.6 V. The figures below are from
-`signoff sim` of commit fc61c7b, ota and cmfb extracted, the other blocks on their schematics.
+taken from the netlist that ngspice runs (364 devices with the ota extracted, whose matched fingers
+are instances of their own), so the extracted ota is read by its own device names. A device is read
+where its immediate parent is one of these cells. The kit's standard cells are outside the rows:
+the clkgen is built of them, and so are the latch's output buffers and NOR gates (110 devices in
+all), as are the two devices of the bench's current mirror. The kit's sg13_lv limits are 1.5 V from
+drain to source (model header) and 1.6 V on every terminal pair (MOS parameter library). The rows
+hold Vgs, Vgd and Vds to 1.5 V and Vdb and Vsb to 1.6 V. The figures below are from the
+`bash .ci/run` of commit 5a9faba named under Characteristics.
 
 | Figure | Sequence | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| worst Vgs, Vgd or Vds (`stress_channel_max`) | step | 1.256 V | 1.147 V | 1.171 V | 1.369 V | 1.5 V |
-| worst Vgs, Vgd or Vds (`stress_channel_max`) | test | 1.407 V | 1.265 V | 1.298 V | 1.543 V | 1.5 V |
-| worst Vdb or Vsb (`stress_junction_max`) | step | 1.899 V | 1.742 V | 1.745 V | 2.065 V | 1.6 V |
-| worst Vdb or Vsb (`stress_junction_max`) | test | 1.903 V | 1.743 V | 1.747 V | 2.067 V | 1.6 V |
-| worst Vgb (`stress_vgb_max`) | step | 1.899 V | 1.742 V | 1.745 V | 2.065 V | |
-| worst Vgb (`stress_vgb_max`) | test | 1.903 V | 1.743 V | 1.747 V | 2.067 V | |
+| worst Vgs, Vgd or Vds (`stress_channel_max`) | step | 1.254 V | 1.143 V | 1.164 V | 1.369 V | 1.5 V |
+| worst Vgs, Vgd or Vds (`stress_channel_max`) | test | 1.317 V | 1.181 V | 1.187 V | 1.448 V | 1.5 V |
+| worst Vdb or Vsb (`stress_junction_max`) | step | 1.898 V | 1.740 V | 1.743 V | 2.056 V | 1.6 V |
+| worst Vdb or Vsb (`stress_junction_max`) | test | 1.902 V | 1.742 V | 1.744 V | 2.059 V | 1.6 V |
+| worst Vgb (`stress_vgb_max`) | step | 1.898 V | 1.740 V | 1.743 V | 2.056 V | |
+| worst Vgb (`stress_vgb_max`) | test | 1.902 V | 1.742 V | 1.744 V | 2.059 V | |
 
-Both junction rows are unmet at every corner. The worst junction is the drain of the cascode M8 of
-each bootstrap, an n+ diffusion on the boosted gate whose bulk is the substrate, so it sees the
-input plus the boost. The channel row of the test sequence is unmet at ff_cold, where the stack node
-of the latch's output NOR gates is kicked 0.22 V above the supply and a PMOS of that gate sees
-1.543 V from drain to source. The other devices stay within 1.46 V.
+Both junction rows are unmet at every corner and stand on the pending list. The worst junction is
+the drain of the cascode M8 of each bootstrap, an n+ diffusion on the boosted gate whose bulk is the
+substrate, so it sees the input plus the boost. The worst channel voltage of the test sequence is
+the gate-drain voltage of the latch's precharge device M11 at ff_cold (1.448 V), while the
+StrongARM outputs rise above the supply at the clock edge. The latch's output NOR gates, which are
+kit cells and outside the rows, reach 1.543 V from drain to source at ff_cold, because the node
+between their series PMOS devices is kicked 0.22 V above the supply.
 
 The worst Vgb belongs to M1, M2 and M12 of the bootstraps, whose gates sit on the boosted node. A
 bootstrapped gate exceeds 1.6 V to the bulk only while the switch conducts, with its channel
@@ -179,15 +195,14 @@ Every terminal on a node that rises more than 0.1 V above the supply is listed b
 `stress.txt` of their run folder. In each of the four bootstraps these are the gate and the top
 plate of the boost capacitor.
 
-| Node | Peak, step, ff_cold | Terminals |
-|---|---|---|
-| `gate` | 2.051 to 2.065 V | M1, M2, M4 and M12 gates, M5 drain (p+ in the n-well on `top`), M8 drain (n+ in the substrate) |
-| `top` | 2.057 to 2.076 V | M4 and M5 sources and their n-well, C1 top plate |
+| Node | Terminals |
+|---|---|
+| `gate` | M1, M2, M4 and M12 gates, M5 drain (p+ in the n-well on `top`), M8 drain (n+ in the substrate) |
+| `top` | M4 and M5 sources and their n-well, C1 top plate |
 
-In the test sequence the latch's StrongARM outputs (`outp`, `outn`, 1.461 V at ff_cold) and the stack
-nodes of its two NOR gates (1.543 V) also rise above the supply for a moment. Their terminals are the
-drains of M6 to M11 and the gates of M6 to M9 and of the inverters on `outp`/`outn`, and the inner
-PMOS drain and source of each NOR gate.
+In the test sequence the latch's StrongARM outputs (`outp`, `outn`) also rise above the supply for a
+moment. Their terminals are the drains of M6 to M11 and the gates of M6 to M9 and of the kit
+inverters on `outp`/`outn`.
 
 ## Test mode
 
@@ -261,12 +276,12 @@ above:
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | `pass_word` | 3 | 3 | 3 | 3 |
-| `held1_mv` | 397.7 | 397.3 | 398.5 | 397.9 |
-| `held2_mv` | 397.7 | 397.3 | 398.5 | 397.9 |
-| `held3_mv` | -397.8 | -397.3 | -398.8 | -398.1 |
-| `held4_mv` | -398.0 | -397.5 | -398.9 | -398.2 |
-| `cm_offset1_mv` | -0.3111 | -0.4972 | -0.7578 | -0.2233 |
-| `cm_offset4_mv` | -0.1214 | -0.2341 | -0.4271 | -0.08595 |
+| `held1_mv` | 397.6 | 396.8 | 398.2 | 398.0 |
+| `held2_mv` | 397.6 | 396.8 | 398.2 | 398.0 |
+| `held3_mv` | -397.6 | -396.7 | -398.1 | -398.1 |
+| `held4_mv` | -397.8 | -396.9 | -398.3 | -398.2 |
+| `cm_offset1_mv` | -0.3841 | -0.6447 | -0.8704 | -0.2682 |
+| `cm_offset4_mv` | -0.1714 | -0.379 | -0.5752 | -0.08483 |
 <!-- end testmode -->
 
 
@@ -327,20 +342,20 @@ schematics.
 <!-- begin model: written by doc/tables.py from a sign-off run -->
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `agree_mv` | 0.3892 | 0.3395 | 0.2981 | 0.6006 |
-| `sfdr_db` | 91.82 | 81.98 | 94.38 | 95.44 |
-| `gain_db` | 50.55 | 48.20 | 53.49 | 52.46 |
-| `gbw_mhz` | 216.2 | 170.5 | 223.5 | 267.4 |
-| `slew_vus` | 315.0 | 246.9 | 344.5 | 384.8 |
-| `acm` | 0.000918 | 0.0007411 | 0.00083 | 0.001229 |
-| `beta` | 0.7813 | 0.8006 | 0.7953 | 0.7591 |
-| `leak_ns` | 491.7 | 600.6 | 590.1 | 396.2 |
-| `offset_mv` | -0.06916 | -0.05738 | -0.05273 | -0.0961 |
-| `cubic` | 0.0004632 | 0.001504 | 0.0003619 | 0.0003022 |
-| `pass_scale_min` | 0.905 | 0.906 | 0.904 | 0.905 |
-| `pass_scale_max` | 1.105 | 1.107 | 1.104 | 1.105 |
-| `pass_offset_min_mv` | -37.50 | -37.00 | -38.00 | -38.00 |
-| `pass_offset_max_mv` | 37.50 | 37.00 | 38.00 | 38.00 |
+| `agree_mv` | 0.5728 | 0.4351 |  | 0.6866 |
+| `sfdr_db` | 90.44 | 82.38 |  | 93.75 |
+| `gain_db` | 50.13 | 47.20 |  | 52.27 |
+| `gbw_mhz` | 193.2 | 142.8 |  | 253.1 |
+| `slew_vus` | 295.7 | 203.5 |  | 407.4 |
+| `acm` | 0.0009178 | 0.0007405 |  | 0.001229 |
+| `beta` | 0.7932 | 0.8118 |  | 0.7716 |
+| `leak_ns` | 491.7 | 600.6 |  | 396.2 |
+| `offset_mv` | -0.0681 | -0.05653 |  | -0.09454 |
+| `cubic` | 0.0005689 | 0.001371 |  | 0.0003851 |
+| `pass_scale_min` | 0.906 | 0.907 |  | 0.905 |
+| `pass_scale_max` | 1.106 | 1.108 |  | 1.105 |
+| `pass_offset_min_mv` | -37.50 | -37.00 |  | -38.00 |
+| `pass_offset_max_mv` | 37.50 | 37.00 |  | 38.00 |
 <!-- end model -->
 
 The SFDR of the model lies within 2 dB of the 128-point `sfdr` bench on the transistors at tt,
@@ -417,20 +432,20 @@ The drawn cells give their own outlines. The other blocks are estimated from the
 `measure/area.py` (`make area`): each device's footprint (gate with contacted diffusion, resistor
 with its heads, MIM capacitor with its enclosure) is scaled by a factor for devices and one for
 capacitors, fitted by least squares to the two drawn cells, and kit standard cells count their LEF
-area at 70% row utilisation. The fitted factors are 5.68 for devices and 2.97 for capacitors, so an
+area at 70% row utilisation. The fitted factors are 5.89 for devices and 4.80 for capacitors, so an
 undrawn block is estimated as loosely as the drawn ota and cmfb are packed. Wiring between the blocks
-and the pin ring are not in the total. The table is from `make area` of commit d5d658d.
+and the pin ring are not in the total. The table is from `make area` of commit 1da842e.
 
 | Cell | Instances | Area each (um²) | Source |
 |---|---|---|---|
-| `ota` | 1 | 16125 | drawn |
-| `cmfb` | 1 | 1204 | drawn |
-| `bias` | 1 | 6605 | estimated |
-| `sampler` | 1 | 4779 | estimated |
-| `latch` | 1 | 4673 | estimated |
-| `bootstrap` | 4 | 930 | estimated |
+| `bias` | 1 | 11139 | estimated |
+| `bootstrap` | 4 | 1415 | estimated |
 | `clkgen` | 1 | 417 | estimated |
-| blocks of the macro | | 37525 | |
+| `cmfb` | 1 | 1910 | drawn |
+| `latch` | 1 | 7347 | estimated |
+| `ota` | 1 | 16814 | drawn |
+| `sampler` | 1 | 7539 | estimated |
+| blocks of the macro | | 50826 | |
 
 The latch's two 1 pF threshold filter capacitors take most of its area. The routed test sequencer
 is a separate block of 10060 um² (a 100.3 um square, of which 1457 um² are cells), given under

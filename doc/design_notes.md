@@ -634,7 +634,7 @@ The NOR gates are kit standard cells, which the stress rows leave out as they le
 but the device list took every device below a cell of the project's own, so the kit cells placed
 inside the latch were read as latch devices. The list now takes a device only where its immediate
 parent is one of the project's cells, and names the kit cells it leaves out with their device
-counts. The test sequence at ff_cold then reads 1.448 V (Vgd of the precharge device M10 of the
+counts. The test sequence at ff_cold then reads 1.448 V (Vgd of a precharge device, M10 or M11, of the
 latch, `signoff sim` of the test mode at ff_cold after the merge of the redrawn ota and cmfb), and
 the row is met. The NOR gates' 1.543 V stays in the datasheet as a kit-cell figure.
 
@@ -733,6 +733,8 @@ in place of 6 um lower A1 and move that pole up: 64.23 at ff_cold, 67.54 at tt, 
 crossing is 46.18 dB at ff, 1.08 V, 85 C (`measure.crossings --bench ota_ac`), inside the 45 dB
 row but short of the 47 dB design target. R1/R2 at 5.5 um with 0.3 um cascodes gave 61.8 degrees at
 ff_cold, too close to the row, so the margin was taken over the crossing target.
+The noise at tt moved from 376.7 to 368.8 uV with it (noise bench, extracted ota), since R1/R2 are a
+smaller share of the first stage's noise than A1 is of the mirrors'.
 
 With R1/R2 at 5 um the hold-loop operating point failed at ss_cold (gmin and source stepping, a
 singular matrix in the vcasp divider), as the old nodeset still named the bias levels of the
@@ -752,3 +754,20 @@ twenty steps, with the nodeset at the new bias levels and 1 TOhm on every node. 
 four corners equal those of the earlier operating points where both ran (52.1, 7.5, 41.4 and
 92.2 mV, `signoff sim` of the margins bench). The residual of the servos is now checked over the
 whole sweep.
+
+## Model's ota deck without an operating point at ss_cold
+
+The `bash .ci/run` of 5a9faba ended `SIGNOFF FAIL`: the model bench's open-loop ota deck found no
+operating point at ss_cold (gmin and source stepping, then the transient fallback, failed), so the
+model agreement was not measured there and the S1e fault could not be judged. The open-loop fixture
+now gives every node 1 TOhm to ground, as the hold loop does. ota_ac and booster, which include the
+same fixture, moved by less than 0.01% at the four corners (`signoff sim` of 1da842e).
+
+## CI time over the aim again
+
+The run of 5a9faba took 37 min 1 s and 202 CPU-minutes on 8 cores, against 22 min 37 s and 113
+CPU-minutes for b612502, and a run of `make crossings` shared its last 7 minutes. The whole-circuit
+transients run about 40% longer (sfdr 994 s a corner against 684 s, step 270 s against 184 s): the
+joined ota now keeps every finger of M3/M4 and of the trim replicas as an instance of its own, and
+the bias cell has a copy of an output leg. The noise, margins and stress readings add little. No
+bench was shortened, and the time stays over the aim.
