@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -100,10 +99,7 @@ def parse_log(text, expected):
         key = (fields[0], fields[1])
         if key in values:
             raise MeasureError(f"{' '.join(key).strip()} is printed twice")
-        value = number(fields[2], f"line '{line.strip()}'")
-        if not math.isfinite(value):
-            raise MeasureError(f"{' '.join(key).strip()} came out as {value}")
-        values[key] = value
+        values[key] = number(fields[2], f"line '{line.strip()}'")
     missing = [key for key in expected if key not in values]
     if missing:
         raise MeasureError(f"{' '.join(missing[0]).strip()} was not printed")

@@ -97,3 +97,15 @@ The first run of the target, on the schematic before the supply ramp, found no o
 the hold bench at `sf_low_cold` (gmin and source stepping both failed with the timestep too small at
 node ibias). Every whole-circuit bench now ramps its supply from zero in 50 ns, which serves every
 corner and crossing alike, and the hold bench at `sf_low_cold` is in the table above.
+
+## DC gain on the resized design
+
+After the bias, the output cascodes and R1/R2 were resized (commit 473d6c4), only `ota_ac` was run
+at the crossings (`python3 -m measure.crossings --bench ota_ac`, extracted ota, bias on its
+schematic). The other benches of the tables above were not rerun on that design. The lowest gain is
+46.18 dB at `ff_low_hot`, inside the 45 dB row and short of the 47 dB design target.
+
+| Figure | sf_low_cold | sf_low_hot | fs_low_cold | fs_low_hot | ss_cold_bcs | ff_hot_wcs | ff_low_hot |
+|---|---|---|---|---|---|---|---|
+| `gain_db` | 51.5 | 46.26 | 51.86 | 46.9 | 51.06 | 49.36 | 46.18 |
+| `ugf_mhz` | 206.3 | 154.8 | 199.1 | 150.3 | 171.1 | 207.2 | 162.7 |
