@@ -86,8 +86,9 @@ fresh clone with an empty HOME, on 2026-12-26. That run is not a sign-off: cmfb 
 `SIGNOFF PASS`, and hokamp ended `SIGNOFF FAIL`, because the model's open-loop ota deck found no
 operating point at ss_cold, so the model agreement was not measured there and the S1e fault could
 not be judged. The next commit gives the open-loop fixture 1 TOhm from every node to ground, as the
-hold loop already had, and `signoff sim` of the model at ss_cold, and of ota_ac and booster at the
-four corners, were run on it (see below). The whole CI was not run again on the final commit. The
+hold loop already had. On that commit `signoff sim` of the model at ss_cold gives an agreement of
+0.762 mV and a model SFDR of 88.5 dB, and ota_ac and booster at the four corners moved by less than
+0.01%. The whole CI, and with it the S1e fault, was not run again on the final commit. The
 run took 37 min 1 s on 8 cores and 202 CPU-minutes, over the aims of 30 minutes and 180
 CPU-minutes, and its last 7 minutes shared the machine with a run of `make crossings`. The ota and
 the cmfb are simulated as drawn and extracted (capacitance only, the ota's unmatched fingers joined

@@ -46,7 +46,8 @@ The tables of this section and of the test mode and the model are written by `do
 one `bash .ci/run` (that is, `make test`) of commit 5a9faba in a fresh clone with an empty HOME, on
 2026-12-26. That run ended `SIGNOFF FAIL` for hokamp, because the model's open-loop ota deck found no
 operating point at ss_cold, so the model rows are not measured in it. The next commit mends the
-fixture, and the model at ss_cold was run on it alone (see the model section). In that run the ota
+fixture, and `signoff sim` of the model at ss_cold on it gives 0.762 mV of agreement and 88.5 dB
+of model SFDR. In that run the ota
 and the cmfb are simulated as drawn and extracted (capacitance only), and the bias, bootstrap,
 sampler, clkgen and latch on their schematics with estimated wire loads. The logic rows come from
 Icarus and from the sequencer's flow, which times its own slow and fast corners. A row with one
