@@ -45,6 +45,6 @@ cl2 outn 0 1p
 
 * starting point for the operating point, which can fail at ff_cold and ss_cold without it. The
 * bias dividers and the floating top plates left the operating point singular at ss_cold, so every
-* node also gets 1 TOhm to ground, which moved no figure of loop_ac
+* node also gets 1 TOhm to ground, which moved no figure of loop_ac at tt, ss_hot or ff_cold
 .nodeset v(ibias)=0.37 v(ncas)=0.58 v(vcmi)=0.65 v(vcasn)=0.58 v(vcasp)=0.5 v(vcmref)=0.41 v(xbias.ar)=0.41 v(xbias.x11r)=0.21 v(outp)=0.6 v(outn)=0.6 v(vcmc)=0.4
 .options rshunt=1e12
