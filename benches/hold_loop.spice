@@ -43,8 +43,10 @@ iin 0 xn dc 0 ac 0
 cl1 outp 0 1p
 cl2 outn 0 1p
 
-* starting point for the operating point, which can fail at ff_cold and ss_cold without it. The
-* bias dividers and the floating top plates left the operating point singular at ss_cold, so every
-* node also gets 1 TOhm to ground, which moved no figure of loop_ac at tt, ss_hot or ff_cold
-.nodeset v(ibias)=0.37 v(ncas)=0.58 v(vcmi)=0.65 v(vcasn)=0.58 v(vcasp)=0.5 v(vcmref)=0.41 v(xbias.ar)=0.41 v(xbias.x11r)=0.21 v(outp)=0.6 v(outn)=0.6 v(vcmc)=0.4
+* starting point for the operating point: the bias seed, the outputs and bottom plates at mid supply,
+* and the top plates at vcmi, which the 1 GH paths give them at dc. Every node also gets 1 TOhm to
+* ground, which moved no figure of loop_ac at tt, ss_hot or ff_cold
+.include bias_seed.spice
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(botp)={vdd/2} v(botn)={vdd/2} v(vcmc)=0.41
++ v(topp)={vdd-0.54} v(topn)={vdd-0.54}
 .options rshunt=1e12

@@ -32,7 +32,8 @@ ep inp 0 vol='v(vcmi) + v(dm)/2'
 en inn 0 vol='v(vcmi) - v(dm)/2'
 bcm vcmc 0 v=v(vcmref) - 3e3*(i(vop) + i(von))
 
-.nodeset v(ibias)=0.37 v(ncas)=0.58 v(vcmi)=0.65 v(vcasn)=0.58 v(vcasp)=0.5 v(vcmref)=0.41 v(xbias.ar)=0.41 v(xbias.x11r)=0.21 v(outp)=0.6 v(outn)=0.6 v(xota.a)=0.4 v(xota.b)=0.4 v(xota.c)=0.4
+.include bias_seed.spice
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xota.a)=0.4 v(xota.b)=0.4 v(xota.c)=0.4
 * every node gets 1 TOhm to ground, and the forced target is reached by a dc sweep from zero,
 * because a plain operating point at -0.4 V failed at ss_cold
 .options rshunt=1e12

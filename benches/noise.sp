@@ -14,7 +14,9 @@ eocm ocmd 0 vol='v(vcmref) + 20*((v(ooutp) + v(ooutn))/2 - v(vocm))'
 locm ocmd ovcmc 1e9
 clo1 ooutp 0 1p
 clo2 ooutn 0 1p
-.nodeset v(ooutp)=0.6 v(ooutn)=0.6 v(ovcmc)=0.4
+* its outputs at mid supply and its servo at zero, or the operating point fell back on ngspice's
+* transient at ss_cold and settled elsewhere
+.nodeset v(ooutp)={vdd/2} v(ooutn)={vdd/2} v(ovcmc)=0.41 v(osv)=0 v(ocmd)=0.41
 
 * one sampling capacitor in hold, for Cs at this corner
 xcs vdd 0 csb 0 cst 0 0 0 vcmi 0 0 sampler

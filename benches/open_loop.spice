@@ -35,8 +35,9 @@ lcm cmd vcmc 1e9
 cl1 outp 0 1p
 cl2 outn 0 1p
 
-* starting point for the operating point, which can fail at ff_cold without it
-.nodeset v(ibias)=0.37 v(ncas)=0.58 v(vcmi)=0.65 v(vcasn)=0.58 v(vcasp)=0.5 v(vcmref)=0.41 v(xbias.ar)=0.41 v(xbias.x11r)=0.21 v(outp)=0.6 v(outn)=0.6 v(vcmc)=0.4
+* starting point for the operating point: the bias seed, the outputs at mid supply and the servo at zero
+.include bias_seed.spice
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vcmc)=0.41 v(sv)=0
 * every node also gets 1 TOhm to ground, as in the hold loop, because the open-loop operating point
 * failed at ss_cold in the model's ota deck without it
 .options rshunt=1e12

@@ -1,6 +1,7 @@
 import argparse
 import bisect
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -184,3 +185,17 @@ def report(program, measure, argv):
     for name, value in figures:
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
+
+
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
+
+
+def resolved(text, folder):
+    """Deck text with every relative .include made absolute from folder."""
+    lines = []
+    for line in text.splitlines():
+        found = INCLUDE.match(line)
+        if found and not found.group(2).startswith("@") and not Path(found.group(2)).is_absolute():
+            line = found.group(1) + str((folder / found.group(2)).resolve())
+        lines.append(line)
+    return "\n".join(lines) + "\n"

@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure.common import MeasureError, Parser, number, report
+from measure.common import MeasureError, Parser, number, report, resolved
 from measure.model import joined_lines
 from measure.trim import run_deck
 
@@ -163,6 +163,7 @@ def measure(argv):
         deck = deck.replace("@NETLIST@", str(netlist.resolve())).replace("@TARGET@", f"{target:g}")
         deck = deck.replace("@STEP@", f"{target / 20 if target else 0.01:g}")
         deck = deck.replace("@PROBES@", probe_lines(netlist.read_text(), with_currents))
+        deck = resolved(deck, template.parent)
         printed = run_deck(folder / f"{template.stem}_{index}{template.suffix}", deck)
         values = parse_log(printed, expected_keys(with_currents))
         if values[("residual", "")] > options.residual_ua:

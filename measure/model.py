@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy
 
-from measure.common import MeasureError, Parser, joined_lines, number, read_waveform, report, spice_number, split_list
+from measure.common import (MeasureError, Parser, joined_lines, number, read_waveform, report, resolved,
+                            spice_number, split_list)
 from measure.sfdr import analyse
 from measure.step import crossing, steepest_slope
 from measure.trim import run_deck
@@ -15,7 +16,6 @@ from measure.trim import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
-INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
 # the hold sequence of the model runs
 READ_DELAY = 22e-9
@@ -73,17 +73,6 @@ def step_sequence(text, vdd, clock="vclk", source="vd"):
     inputs = pwl_points(text, source, params)
     return [(rise, fall, pwl_value(inputs, rise))
             for rise, fall in holds(pwl_points(text, clock, params), vdd / 2)]
-
-
-def resolved(text, folder):
-    """Deck text with every relative .include made absolute from folder."""
-    lines = []
-    for line in text.splitlines():
-        found = INCLUDE.match(line)
-        if found and not found.group(2).startswith("@") and not Path(found.group(2)).is_absolute():
-            line = found.group(1) + str((folder / found.group(2)).resolve())
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def fill(template, header, netlist):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from measure.common import MeasureError, Parser, number, report
+from measure.common import MeasureError, Parser, number, report, resolved
 
 CODES = range(128)
 NOMINAL = 64
@@ -110,7 +110,7 @@ def fill_template(template, header, netlist, codes):
     values = (str(Path(header).resolve()), str(Path(netlist).resolve()), " ".join(str(code) for code in codes))
     for token, value in zip(TOKENS, values):
         text = text.replace(token, value)
-    return text
+    return resolved(text, template.parent)
 
 
 def spice_environment(folder):

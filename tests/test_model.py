@@ -10,7 +10,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure import model  # noqa: E402
+from measure import common, model  # noqa: E402
 from measure.common import MeasureError, read_waveform  # noqa: E402
 from measure.sfdr import analyse  # noqa: E402
 
@@ -80,7 +80,7 @@ def test_step_sequence_garbled(text, words):
 
 def test_resolved_includes(tmp_path):
     text = "* deck\n.include fixture.spice\n.include /abs/cells.spice\n.include @HEADER@\n.INCLUDE ../top.spice\n"
-    lines = model.resolved(text, tmp_path / "benches").splitlines()
+    lines = common.resolved(text, tmp_path / "benches").splitlines()
     assert lines[1] == f".include {(tmp_path / 'benches' / 'fixture.spice').resolve()}"
     assert lines[2] == ".include /abs/cells.spice"
     assert lines[3] == ".include @HEADER@"

@@ -771,3 +771,28 @@ transients run about 40% longer (sfdr 994 s a corner against 684 s, step 270 s a
 joined ota now keeps every finger of M3/M4 and of the trim replicas as an instance of its own, and
 the bias cell has a copy of an output leg. The noise, margins and stress readings add little. No
 bench was shortened, and the time stays over the aim.
+
+## Operating points that fell back on ngspice's transient
+
+The `bash .ci/run` of ac11bfa ended `SIGNOFF FAIL` on the S1e fault: with S1e of one side at half
+width, the model's hold-loop deck at ss_cold failed gmin stepping, source stepping and the transient
+fallback, so the model agreement gave no value and the fault could not be judged. The same run
+noted that ota_ac, loop_ac and booster reached their operating points only by the transient
+fallback, which leaves a node wherever the fallback's time ran out: loop_ac at ss_cold read 65.85
+degrees at 144.7 MHz that way, against 65.59 degrees at 139.2 MHz from a converged operating point,
+and the noise bench at ss_cold read 456.5 uV on one such point against 316.5 uV on a converged one.
+The cause is the starting point: the old nodeset named eight bias nodes at absolute voltages, left
+the bias cell's mirror and replica nodes, the top and bottom plates and the servo nodes free, and
+put the nodes that hang from the supply at the same voltage at 1.08 and 1.32 V.
+
+`benches/bias_seed.spice` now seeds every internal node of the bias cell, with the nodes below the
+supply written as vdd less their drop, so one seed serves every corner. The hold loop adds its top
+plates at vcmi and its bottom plates and outputs at mid supply, the open loop its servo at zero, and
+the noise bench's open-loop copy its outputs and servo. Runs of the model's beta and ota decks,
+loop_ac, ota_ac and booster at the four corners, with and without the S1e fault, all converged
+without a fallback (hand-run decks of the extracted ota, then `signoff sim` of booster, ota_ac,
+loop_ac, noise and margins at ss_cold). The figures that had converged before are unchanged to the
+printed digits; the model at ss_cold with the fault reads 6.76 mV against the 2 mV row
+(`signoff sim` of the model bench on a copy with the fault's patch), so the fault is caught.
+The decks that run as the project's own commands (margins, the trim search) now make relative
+includes absolute as the model's decks do, through one helper in `measure/common.py`.
