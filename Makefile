@@ -46,8 +46,9 @@ pairs: layout
 	python3 -m measure.pairs build/extracted/ota.spice $(OTA_PAIRS)
 	python3 -m measure.pairs build/extracted/cmfb.spice $(CMFB_PAIRS)
 
-# the ota's fingers joined into the schematic's devices, for the whole-circuit benches. The matched
-# devices keep each finger or unit as an instance of its own, for its own draw of sigma(W) and sigma(L)
+# the ota's fingers joined into the schematic's devices, for the whole-circuit benches. The fingers
+# of the matched devices are never averaged: identical ones share a line with m equal to their count,
+# exact at a corner, and the mismatch search splits them into instances for their own sigma(W) and sigma(L)
 JOINED := build/extracted/ota_joined.spice
 MATCHED := M1_*,M2_*,M3,M4,M13_*,M14_*,M15_*,M16_*,MT15_*,MT16_*
 $(JOINED): build/layout/ota.gds build/netlist/ota.spice layout/fingers.py

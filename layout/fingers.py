@@ -5,9 +5,13 @@ device, so a whole-circuit transient on the raw extraction runs about three time
 schematic. The fingers of an unmatched device become one instance of one finger's width with ng = 1
 and m equal to the finger count, because the kit's card divides the gate fringe capacitance by ng
 and multiplies every charge and current by m. Junction areas and perimeters are given per finger,
-which m multiplies back to Magic's total. The kit draws sigma(W) and sigma(L) once per instance, so
-the fingers of a matched device (named on the command line) stay instances of their own.
-Capacitors, resistors and dummies are copied as they are.
+which m multiplies back to Magic's total. The fingers of a matched device (named on the command line)
+are never averaged: those that are identical in nets, orientation, size and junctions are written as
+one line with m equal to their count, and any that differ stay lines of their own. At a corner the
+kit computes the same for each of them, so that line is exact there and halves the run time of the
+whole-circuit transients. The kit draws sigma(W) and sigma(L) once per instance, so a mismatch run
+splits every m back into instances of their own (measure/trim.py). Capacitors, resistors and
+dummies are copied as they are.
 """
 import argparse
 import fnmatch
@@ -100,6 +104,16 @@ def schematic_devices(path, matched=()):
     return devices
 
 
+def matched_keys(path, matched):
+    """The kinds of the schematic's matched devices."""
+    keys = set()
+    for number, line in logical_lines(path):
+        device = mos(line, f"{path}:{number}")
+        if device and is_matched(device[0], matched):
+            keys.add(kind(*device[1:], f"{path}:{number}")[0])
+    return keys
+
+
 def joined(group, where):
     """One device line for fingers that share their nets, in the orientation of the first."""
     name, nets, model, first = group[0]
@@ -118,8 +132,37 @@ def joined(group, where):
     return " ".join(fields)
 
 
+def merged_units(devices, where):
+    """Device lines for a list of joined lines and single matched fingers, in which the matched
+    fingers that are identical in nets, orientation and every parameter become one line with m equal
+    to their count, at the place of the first."""
+    lines = []
+    units = {}
+    for device in devices:
+        if isinstance(device, str):
+            lines.append(device)
+            continue
+        name, nets, model, parameters = device
+        identity = (tuple(nets), model, tuple(sorted(parameters.items())))
+        if identity in units:
+            units[identity][1] += 1
+        else:
+            units[identity] = [len(lines), 1]
+            lines.append(device)
+    for index, count in units.values():
+        name, nets, model, parameters = lines[index]
+        for key in ("ng", "m"):
+            if value(parameters.get(key, "1"), where) != 1:
+                raise NetlistError(f"{where}: {name} has {key}={parameters[key]}, a single finger has 1")
+        fields = [name, *nets, model, f"w={parameters['w']}", f"l={parameters['l']}", "ng=1", f"m={count}"]
+        fields += [f"{key}={text}" for key, text in parameters.items() if key not in ("w", "l", "ng", "m")]
+        lines[index] = " ".join(fields)
+    return lines
+
+
 def join(extracted, schematic, matched=()):
     wanted = schematic_devices(schematic, matched)
+    matched_kinds = matched_keys(schematic, matched)
     lines = logical_lines(extracted)
     fingers = defaultdict(list)
     first_line = {}
@@ -149,9 +192,12 @@ def join(extracted, schematic, matched=()):
         start = 0
         devices = []
         for count in counts:
-            devices.append(joined(found[start:start + count], extracted))
+            if count == 1 and key in matched_kinds:
+                devices.append(found[start])
+            else:
+                devices.append(joined(found[start:start + count], extracted))
             start += count
-        replacement[first_line[key]] = devices
+        replacement[first_line[key]] = merged_units(devices, extracted)
 
     output = []
     for index, (_, line) in enumerate(lines):
@@ -167,7 +213,7 @@ def main(argv=None):
     parser.add_argument("extracted")
     parser.add_argument("schematic")
     parser.add_argument("-o", "--output", required=True)
-    parser.add_argument("--matched", default="", help="schematic devices whose fingers stay apart, "
+    parser.add_argument("--matched", default="", help="schematic devices whose fingers are never averaged, "
                         "as name patterns with commas between them (M1_*,M3)")
     options = parser.parse_args(argv)
     matched = [pattern for pattern in options.matched.split(",") if pattern]

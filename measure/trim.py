@@ -149,6 +149,44 @@ def run_deck(deck, text):
     return done.stdout
 
 
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MULTIPLIER = re.compile(r"(?<=\s)m=(\S+)", re.IGNORECASE)
+
+
+def one_instance_each(text):
+    """Netlist text in which every kit MOS written with m = k is k instances with m = 1.
+
+    The joined ota writes identical fingers as one line with m equal to their count, which is exact
+    at a corner. The kit draws sigma(W) and sigma(L) once per instance, so a mismatch sample needs
+    each finger as an instance of its own, named after the line with _1 to _k.
+    """
+    lines = []
+    after_mos = False
+    for line in text.splitlines():
+        fields = line.split()
+        if line.lstrip().startswith("+"):
+            if after_mos and MULTIPLIER.search(line):
+                raise MeasureError(f"m on a continuation line is not split: {line.strip()}")
+            lines.append(line)
+            continue
+        after_mos = len(fields) > 5 and fields[0][:1] in "xX" and fields[5].lower() in KIT_MOS
+        if after_mos:
+            found = MULTIPLIER.findall(line)
+            if len(found) > 1:
+                raise MeasureError(f"{fields[0]} has m twice: {line.strip()}")
+            if found:
+                count = number(found[0], f"the m of {fields[0]}")
+                if count < 1 or count != int(count):
+                    raise MeasureError(f"{fields[0]} has m={found[0]}, not a device count")
+                if count > 1:
+                    single = MULTIPLIER.sub("m=1", line)
+                    name = fields[0]
+                    lines.extend(single.replace(name, f"{name}_{index}", 1) for index in range(1, int(count) + 1))
+                    continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def simulate(template, deck, header, netlist, codes):
     printed = run_deck(deck, fill_template(template, header, netlist, codes))
     log = deck.with_suffix(".log")
@@ -177,9 +215,18 @@ def measure(argv):
     # each run keeps its own deck and log
     runs = iter(("coarse", "fine"))
 
+    # every finger an instance of its own, so that each draws its own mismatch
+    source = Path(settings["SIGNOFF_NETLIST"])
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise MeasureError(f"{source} cannot be read ({error.strerror})") from None
+    netlist = folder / "cells_per_instance.spice"
+    netlist.write_text(one_instance_each(text))
+
     def run(codes):
         deck = folder / f"{template.stem}_{next(runs)}{template.suffix}"
-        return simulate(template, deck, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], codes)
+        return simulate(template, deck, settings["SIGNOFF_HEADER"], netlist, codes)
 
     return search(run)
 

@@ -87,16 +87,40 @@ def test_twenty_fingers_keep_their_fringe_and_junctions(tmp_path, drain_first):
     assert float(parameters["ps"]) * 20 == pytest.approx(36e-6)
 
 
-def test_matched_fingers_stay_apart(tmp_path):
+def test_matched_fingers_are_never_averaged(tmp_path):
     found = devices(fingers.join(*write(tmp_path), matched=["M3"]))
-    assert sorted(found) == ["X0", "X1", "X2", "X3", "X4", "X5"]
-    for name in ("X0", "X2", "X5"):
-        assert found[name][1]["m"] == "1" and found[name][1]["ng"] == "1"
-        assert float(found[name][1]["w"]) == pytest.approx(2e-6)
-    # each finger keeps its own orientation and junctions
+    # X0 and X5 are the same finger twice, so one line with m = 2 is exact; X2 is drawn the other way
+    assert sorted(found) == ["X0", "X1", "X2", "X3", "X4"]
+    assert found["X0"][1]["m"] == "2" and found["X0"][1]["ng"] == "1"
+    assert found["X2"][1]["m"] == "1" and found["X2"][1]["ng"] == "1"
+    for name in ("X0", "X2"):
+        assert float(fingers.value(found[name][1]["w"], name)) == pytest.approx(2e-6)
+    # each line keeps its own orientation and junctions
+    assert found["X0"][0] == ["a", "c", "vss", "vss"]
+    assert float(fingers.value(found["X0"][1]["ad"], "X0")) == pytest.approx(0.5e-12)
+    assert float(fingers.value(found["X0"][1]["as"], "X0")) == pytest.approx(0.25e-12)
     assert found["X2"][0] == ["vss", "c", "a", "vss"]
-    assert float(found["X2"][1]["ad"]) == pytest.approx(0.25e-12)
-    assert float(found["X2"][1]["as"]) == pytest.approx(0.5e-12)
+    assert float(fingers.value(found["X2"][1]["ad"], "X2")) == pytest.approx(0.25e-12)
+    assert float(fingers.value(found["X2"][1]["as"], "X2")) == pytest.approx(0.5e-12)
+
+
+def test_matched_fingers_that_differ_stay_apart(tmp_path):
+    # an end finger with a larger outer junction is not the same device as an inner one
+    extracted = EXTRACTED.replace("X5 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=2u",
+                                  "X5 a c vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.4p ps=2.6u")
+    found = devices(fingers.join(*write(tmp_path, extracted), matched=["M3"]))
+    assert sorted(found) == ["X0", "X1", "X2", "X3", "X4", "X5"]
+    assert all(found[name][1]["m"] == "1" for name in ("X0", "X2", "X5"))
+    assert float(fingers.value(found["X5"][1]["as"], "X5")) == pytest.approx(0.4e-12)
+
+
+def test_identical_units_of_two_matched_devices_merge(tmp_path):
+    # M1_0 and M1_1 are identical units in the same place of the circuit, so they merge as well
+    extracted = EXTRACTED.replace("X1 vdd in a vdd", "X1 a in vdd vdd")
+    found = devices(fingers.join(*write(tmp_path, extracted), matched=["M1_*"]))
+    assert "X4" not in found and found["X1"][1]["m"] == "2"
+    # the unmatched M3 is joined as before
+    assert found["X0"][1]["m"] == "3"
 
 
 def test_matched_pattern_needs_its_own_name(tmp_path):

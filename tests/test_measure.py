@@ -886,3 +886,31 @@ def test_module_prints_figures(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == ["sfdr_db", "hd2_db", "hd3_db"]
+
+
+# the joined ota's identical fingers split back into instances for a mismatch sample
+JOINED = """.subckt ota vdd vss a c
+X0 a c vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=3 ad=0.5p pd=3u as=0.25p ps=2u pre_layout=0
+X2 vss c a vss sg13_lv_nmos w=2u l=0.3u ng=1 m=1 ad=0.25p pd=2u as=0.5p ps=3u pre_layout=0
+X6 a c vss rppd l=6u w=1u m=2
+XC1 a vss cap_cmim w=10u l=10u m=4
+.ends
+"""
+
+
+def test_one_instance_each_splits_kit_mos():
+    lines = trim.one_instance_each(JOINED).splitlines()
+    split = [line for line in lines if line.startswith("X0_")]
+    assert split == [f"X0_{index} a c vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=1 ad=0.5p pd=3u as=0.25p "
+                     f"ps=2u pre_layout=0" for index in (1, 2, 3)]
+    assert not any(line.startswith("X0 ") for line in lines)
+    # a single finger, a resistor and a capacitor are left as they are
+    for kept in JOINED.splitlines()[2:5]:
+        assert kept in lines
+    assert len(lines) == len(JOINED.splitlines()) + 2
+
+
+@pytest.mark.parametrize("garbled", ["m=abc", "m=0", "m=2.5", "m=3 m=2"])
+def test_one_instance_each_rejects_a_bad_multiplier(garbled):
+    with pytest.raises(MeasureError):
+        trim.one_instance_each(JOINED.replace("m=3", garbled))

@@ -796,3 +796,39 @@ printed digits; the model at ss_cold with the fault reads 6.76 mV against the 2 
 (`signoff sim` of the model bench on a copy with the fault's patch), so the fault is caught.
 The decks that run as the project's own commands (margins, the trim search) now make relative
 includes absolute as the model's decks do, through one helper in `measure/common.py`.
+
+## Matched fingers on one line at a corner
+
+The whole-circuit transients ran about 40% longer once every finger of the matched devices was an
+instance of its own, and the CI run of 5a9faba took 202 CPU-minutes. A run of 400 ns of the sfdr
+deck at ss_hot with `.options acct` spent 42.0 of 47.3 s loading the matrix, that is evaluating the
+devices, and 2.4 s factoring it, so the time follows the number of PSP instances: with the ota's
+identical fingers on one line each, the same run took 26.1 s. Raising the sfdr deck's largest time
+step from 200 to 500 ps saved only 6% (1.5 us of sfdr at ss_hot: 189 s against 177 s), because the
+clock edges set the steps, so the deck keeps 200 ps.
+
+`layout/fingers.py` now writes the fingers of a matched device that are identical in nets,
+orientation, size and junctions as one line with m equal to their count, and never averages them;
+fingers that differ, such as the two orientations of a unit, stay lines of their own. The joined ota
+holds 120 MOS lines against 270. At a corner the kit computes the same for each of those fingers, so
+the line stands for them exactly; the time steps that ngspice picks then differ slightly. The trim
+search, the only bench that draws mismatch, splits every m of a kit MOS back into instances of their
+own (`one_instance_each` in `measure/trim.py`) before it simulates, so each finger draws its own
+sigma(W) and sigma(L) as before. Split back, the new netlist holds the same 520 MOS devices with the
+same nets, sizes and junctions as the old one split back (a comparison of the two device lists).
+
+On one build, `signoff sim` at the corners named gave:
+
+| Bench, corner | Figure | Every matched finger a line | Identical fingers on one line |
+|---|---|---|---|
+| `loop_ac` ss_cold | pm_deg, crossover_mhz | 65.592, 139.19 | 65.592, 139.19 |
+| `ota_ac` ss_cold | gain_db, ugf_mhz | 52.569, 189.45 | 52.569, 189.45 |
+| `noise` tt | total_uv | 368.76 | 368.76 |
+| `step` tt | slew_rise_vus, slew_fall_vus | 287.54, 286.74 | 287.53, 286.57 |
+| `step` tt | settle_error_pct | 0.032748 | 0.032742 |
+| `step` tt | stress_junction_max | 1.8981 | 1.8978 |
+| `step` tt | run time | 259 s | 153 s |
+
+The single-ended fall slews of the step deck, which no row judges, moved from 209.9 and 202.3 V/us
+to 222.7 and 193.3 V/us: they are the steepest points of the common-mode kick at the edge, which the
+different time steps resolve differently, while their differential sum is the same to 0.06%.
