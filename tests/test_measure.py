@@ -757,10 +757,24 @@ def test_trim_command(bench, capsys):
     assert figures["cmrr_untrimmed_db"] == pytest.approx(expected_cmrr(acd, 64), abs=0.01)
     for run, codes in (("coarse", "0 64 127"), ("fine", "19 20 21 22 23")):
         deck = (work / f"ota_cmrr_sweep_{run}.sp").read_text()
-        assert "@" not in deck and "header.spice" in deck and "cells.spice" in deck
+        assert "@" not in deck and "header.spice" in deck and str(work / "cells_per_instance.spice") in deck
         assert f"foreach code {codes}\n" in deck
         assert f"sweep code={codes.split()[-1]} " in (work / f"ota_cmrr_sweep_{run}.log").read_text()
     assert not (work / ".spiceinit").exists()
+    assert (work / "cells_per_instance.spice").read_text() == ".subckt ota a b\n.ends\n"
+
+
+def test_trim_command_splits_the_netlist(bench, capsys, tmp_path):
+    template, work, _ = bench
+    (tmp_path / "cells.spice").write_text(JOINED)
+    assert figures_of(trim, [template], capsys)["trim_code"] == 21
+    assert (work / "cells_per_instance.spice").read_text() == trim.one_instance_each(JOINED)
+
+
+def test_trim_command_fails_without_netlist(bench, capsys, tmp_path):
+    template, _, _ = bench
+    (tmp_path / "cells.spice").unlink()
+    assert_fails(trim, [template], capsys, "cannot be read")
 
 
 def test_trim_command_writes_start_up_file(bench, capsys, monkeypatch, tmp_path):
