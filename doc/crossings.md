@@ -30,7 +30,8 @@ corner, and neither sf nor fs has a slow or a fast side for them to follow.
 | `latch_block` | latch | `benches/blocks/latch_tb.sp` |
 
 The operating point is found the same way at every corner and crossing. The ac benches start
-from one fixed `.nodeset`, and the hold bench ramps its supply from zero in 50 ns and presets the
+from one fixed `.nodeset` (`benches/bias_seed.spice`, whose nodes below the supply are written as
+vdd less their drop), and the hold bench ramps its supply from zero in 50 ns and presets the
 CMFB node through a bench switch until 60 ns. No value is set for a particular corner. The ota and
 the cmfb are simulated extracted, as in the sign-off run, and the other blocks on the schematic.
 
@@ -55,24 +56,24 @@ number. A row missed at a crossing does not stop it and is listed in the table. 
 
 ## Results
 
-The run below is `make crossings` on commit 996a47f (the resized output stage, the seven-bit trim
-and the drawn ota and cmfb), from 11:14 to 11:50 UTC on 2026-12-25. The ota and the cmfb were
-simulated extracted, with the fingers of the ota joined into the schematic's devices, and the bias,
-bootstrap, clkgen, latch and sampler on the schematic with estimated wire loads. The table keeps the
-figures that have a row or a design budget, and `build/crossings/table.md` holds all of them. The
-run took 37 minutes with two runs at a time, while the sign-off run shared the machine. It was not
-repeated after the trim switches that pass `vrep` were lengthened to 0.5 um, and the stress bench
-has since been folded into the step deck.
+The run below is `make crossings` on commit 8a8ccb5 (the redrawn ota and cmfb, the cascoded bias
+mirrors and the output-leg replica, R1/R2 at 5 um and M11c/M12c at 0.4 um, and the operating points
+seeded on every bias node), from 03:13 to 03:26 UTC on 2026-12-26 by the time stamps that the target
+wrote, with two runs at a time. The ota and the cmfb were simulated extracted, every finger of the
+matched devices an instance of its own, and the bias, bootstrap, clkgen, latch and sampler on the
+schematic with estimated wire loads. The table keeps the figures that have a row or a design budget,
+and `build/crossings/table.md` holds all of them.
 
 | Bench | Figure | Limit | sf_low_cold | sf_low_hot | fs_low_cold | fs_low_hot | ss_cold_bcs | ff_hot_wcs | ff_low_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| `ota_ac` | gain_db | ≥ 45 | 52.32 | 46.9 | 52.59 | 47.36 | 52.06 | 49.25 | 45.95 |
-| `ota_ac` | ugf_mhz | ≥ 120 | 237.5 | 179.6 | 230.1 | 175.3 | 198.2 | 227.3 | 184.4 |
-| `loop_ac` | pm_deg | ≥ 60 | 63.06 | 69.01 | 63.93 | 69.56 | 68.75 | 63.11 | 70.78 |
-| `loop_ac` | cm_pm_deg | ≥ 45 | 90.74 | 91.16 | 91.11 | 91.31 | 91.56 | 91.51 | 91.52 |
-| `booster` | inv_gain | -1.1 to -0.9 | -0.97 | -0.9676 | -0.9721 | -0.9701 | -0.9729 | -0.9669 | -0.9662 |
-| `booster` | gm_ratio | 0.9 to 1.1 | 1.046 | 1.039 | 1.039 | 1.034 | 1.036 | 1.041 | 1.041 |
-| `hold` | held_error_mv | ≤ 8 | 4.815 | 3.169 | 1.575 | 2.848 | 2.469 | 2.608 | 3.736 |
+| `ota_ac` | gain_db | ≥ 45 | 51.5 | 46.26 | 51.86 | 46.9 | 51.24 | 49.36 | 46.18 |
+| `ota_ac` | ugf_mhz | ≥ 120 | 206.3 | 154.8 | 199.1 | 150.3 | 171.1 | 207.1 | 162.7 |
+| `loop_ac` | pm_deg | ≥ 60 | 65.86 | 71.29 | 66.68 | 71.85 | 71 | 64.66 | 72.33 |
+| `loop_ac` | cm_pm_deg | ≥ 45 | 92.48 | 93.01 | 92.65 | 93.01 | 92.41 | 93.03 | 92.86 |
+| `booster` | inv_gain | -1.1 to -0.9 | -0.9701 | -0.9677 | -0.9721 | -0.9702 | -0.9729 | -0.9671 | -0.9662 |
+| `booster` | gm_ratio | 0.9 to 1.1 | 1.046 | 1.039 | 1.039 | 1.033 | 1.036 | 1.04 | 1.041 |
+| `hold` | held_error_mv | ≤ 8 | 1.927 | 3.244 | 1.806 | 3.007 | 2.137 | 2.173 | 3.434 |
+| `hold` | cm_error_mv | ±20 | 2.964 | 2.654 | 2.622 | 2.577 | 0.6241 | 5.801 | 5.362 |
 | `bootstrap_block` | ron_max_ohm | | 154.7 | 164.9 | 136.5 | 147.8 | 167.1 | 101.9 | 144.9 |
 | `bootstrap_block` | turn_on_ns | | 0.2139 | 0.209 | 0.2132 | 0.2088 | 0.2622 | 0.1278 | 0.172 |
 | `bootstrap_block` | turn_off_ns | | 0.2668 | 0.2752 | 0.2291 | 0.2389 | 0.2795 | 0.1799 | 0.2195 |
@@ -83,13 +84,21 @@ has since been folded into the step deck.
 | `latch_block` | decision_ps | | 489.6 | 465.3 | 497.4 | 475.3 | 721.4 | 260.8 | 377.9 |
 | `latch_block` | kickback_mv | | 2.92 | 3.13 | 3.454 | 3.591 | 2.582 | 4.646 | 3.827 |
 
-Every row with a limit is met at every crossing, and every run printed its figures. The DC gain at
-`ff_low_hot` (45.95 dB) and `sf_low_hot` (46.9 dB) has the least margin, since the low supply and
-the heat both shorten the headroom of the output legs. The hold error at `sf_low_cold` (4.8 mV) is
-the largest, and the hold-loop margin is least at `sf_low_cold` and `ff_hot_wcs` (63 degrees). The
-bootstrap stress bench is not part of the target. It was run once at `ff_hot_wcs` on the schematic,
-before the output stage was resized, and read 1.35 V worst drain-source, 1.36 V gate-source and
-1.35 V gate-drain.
+Every row with a limit is met at every crossing, and every run printed its figures. The hold-loop
+margin has its 63 degree design target met everywhere (least 64.66 degrees at `ff_hot_wcs`).
+
+The DC gain misses its 47 dB design target at three crossings: 46.18 dB at `ff_low_hot`, 46.26 dB
+at `sf_low_hot` and 46.9 dB at `fs_low_hot`, all at 1.08 V and 85 C, where the output legs have
+the least headroom (the same cause as the unmet `leg_margin` row at ss_hot). Three resizings were
+tried, each on the extracted ota with `ota_ac` at the crossing and `loop_ac` at ff_cold: R1/R2 at
+7 um gave 47.8 dB and 56.1 degrees at ff_cold, 0.3 um PMOS cascodes 47.6 dB and 1.5 degrees less,
+and R1/R2 at 5.6 um 46.95 dB with 60.9 degrees at ff_cold against 64.2 (design notes, "DC gain at
+the hot, low-supply crossings"). Each trades the 63 degree target for the 47 dB one, so the design
+keeps the margin and the gain target stays missed, inside the 45 dB row.
+
+Since that run the joined ota writes identical matched fingers on one line (commit 2d3d78c), which
+changes no figure of `ota_ac` or `loop_ac` at ss_cold in the printed digits (design notes, "Matched
+fingers on one line at a corner"). The crossings were not rerun on it.
 
 ## Earlier failure
 
@@ -97,15 +106,3 @@ The first run of the target, on the schematic before the supply ramp, found no o
 the hold bench at `sf_low_cold` (gmin and source stepping both failed with the timestep too small at
 node ibias). Every whole-circuit bench now ramps its supply from zero in 50 ns, which serves every
 corner and crossing alike, and the hold bench at `sf_low_cold` is in the table above.
-
-## DC gain on the resized design
-
-After the bias, the output cascodes and R1/R2 were resized (commit 473d6c4), only `ota_ac` was run
-at the crossings (`python3 -m measure.crossings --bench ota_ac`, extracted ota, bias on its
-schematic). The other benches of the tables above were not rerun on that design. The lowest gain is
-46.18 dB at `ff_low_hot`, inside the 45 dB row and short of the 47 dB design target.
-
-| Figure | sf_low_cold | sf_low_hot | fs_low_cold | fs_low_hot | ss_cold_bcs | ff_hot_wcs | ff_low_hot |
-|---|---|---|---|---|---|---|---|
-| `gain_db` | 51.5 | 46.26 | 51.86 | 46.9 | 51.06 | 49.36 | 46.18 |
-| `ugf_mhz` | 206.3 | 154.8 | 199.1 | 150.3 | 171.1 | 207.2 | 162.7 |

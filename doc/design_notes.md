@@ -694,6 +694,14 @@ cut the phase margin at ff_cold from 61.1 to 56.1 degrees, and 0.3 um PMOS casco
 with 1.5 degrees less margin (ota_ac crossing and loop_ac, extracted ota). The NMOS cascodes
 M11c/M12c are now 0.4 um, which raises the output resistance where MC and M11 run close to triode.
 
+On the redrawn ota with R1/R2 at 5 um and M11c/M12c at 0.4 um, `make crossings` of 8a8ccb5 reads
+46.18 dB at `ff_low_hot`, 46.26 dB at `sf_low_hot` and 46.9 dB at `fs_low_hot`. A third attempt
+lengthened the four active R1/R2 segments of the extracted ota from 5 to 5.6 um (hand-run decks):
+the gain at `ff_low_hot` rose to 46.95 dB, and the hold-loop margin at ff_cold fell from 64.2 to
+60.9 degrees, under the 63 degree target. The first-stage pole at a and b moves with R1 as the gain
+does, and the output legs at 1.08 V and 85 C have no headroom to give (the `leg_margin` row), so
+the 47 dB target stays missed at those three crossings, inside the 45 dB row.
+
 ## Held-output noise over 340 uV at tt
 
 The noise bench gives 370.2 uV at tt (ota 355.6 uV, kT/C 102.9 uV) with the replica bias and the
