@@ -53,8 +53,10 @@ The benches of `signoff/hokamp.toml` simulate the extracted `ota` and `cmfb` mad
 Magic extracts each finger as a device of its own, which made the whole-circuit benches about three
 times slower, so `layout/fingers.py` joins the fingers of every unmatched schematic device into one
 instance of one finger's width with m equal to the finger count (ng = 1 keeps the kit's gate fringe
-capacitance whole) and junctions per finger. The fingers and units of the matched devices stay
-instances of their own, for their own mismatch draws. That joined netlist is the `extracted` netlist
+capacitance whole) and junctions per finger. The fingers and units of the matched devices are never
+averaged: identical ones (same nets, orientation, size and junctions) share one line with m equal to
+their count, which is exact at a corner, and the trim search, the one bench that draws mismatch,
+splits every such line back into instances of their own for their own mismatch draws. That joined netlist is the `extracted` netlist
 of the ota cell, and the sign-off holds it to the schematic and to Magic's capacitance.
 `layout/rules.py` measures two kit rules of its own on every drawn cell, LU.b (20 um from any N+
 area outside a well to a substrate tie) and the spacing beside wide metal.

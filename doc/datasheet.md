@@ -161,8 +161,9 @@ against the line that the bench fits between 200 and 300 ns after the hold edge 
 
 The `step` and `testmode` benches read the peak of every terminal pair of every MOS device of the
 bias, ota, cmfb, bootstrap, sampler and latch cells over their whole transient. The devices are
-taken from the netlist that ngspice runs (364 devices with the ota extracted, whose matched fingers
-are instances of their own), so the extracted ota is read by its own device names. A device is read
+taken from the netlist that ngspice runs (214 device lines with the ota extracted, whose identical
+matched fingers share a line, as they share every terminal voltage), so the extracted ota is read by
+its own device names. A device is read
 where its immediate parent is one of these cells. The kit's standard cells are outside the rows:
 the clkgen is built of them, and so are the latch's output buffers and NOR gates (110 devices in
 all), as are the two devices of the bench's current mirror. The kit's sg13_lv limits are 1.5 V from
