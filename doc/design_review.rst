@@ -6,10 +6,10 @@ the plan and who tried to break it with worked cases. A second reading of the pl
 specification followed with three more cases (R10 to R12). A review of the landed schematic then
 measured five more (R13 to R17), and their fixes brought two further cases (R18 and R19). The
 model, the test mode and their benches brought two more (R20 and R21). A review of the signed-off
-design, reading its netlists and simulating them, found the last sixteen (R22 to R37), in the
-benches, in the extracted netlist that is signed off, in the drawing of the core and in the
-circuit. Every case below was accepted, and three of them (R24, R34 and R36) stand unmet on the
-pending list. None of them eased a requirement.
+design, reading its netlists and simulating them, found sixteen more (R22 to R37), in the benches,
+in the extracted netlist that is signed off, in the drawing of the core and in the circuit, and the
+CI runs that followed brought the last two (R38 and R39). Every case below was accepted, and three
+of them (R24, R34 and R36) stand unmet on the pending list. None of them eased a requirement.
 
 .. list-table::
    :header-rows: 1
@@ -199,9 +199,11 @@ pending list. None of them eased a requirement.
        Magic's netlist. It read 62.07 degrees of hold-loop margin at ss_cold against 60.27.
      - sign-off on a kinder netlist than the layout
      - Unmatched devices are written as one finger's width with ng = 1 and m equal to the finger
-       count, and the fingers and units of the matched devices stay instances of their own.
-     - ``tests/test_fingers.py``, and ``loop_ac`` at ss_cold and ``step`` at ss_hot, equal on the
-       joined and on Magic's netlist (design notes)
+       count. The fingers and units of the matched devices are never averaged: identical ones share
+       a line with m equal to their count (exact at a corner, R39), and the trim search splits each
+       such line into instances of their own for their mismatch draws.
+     - ``tests/test_fingers.py`` and the trim tests in ``tests/test_measure.py``, and ``loop_ac`` at
+       ss_cold and ``step`` at ss_hot, equal on the joined and on Magic's netlist (design notes)
    * - R26
      - inn ran beside vrep in two channels and inp never did (6.65 against 0.84 fF), and the
        inputs carried 33.8 and 30.6 fF. A 41 mV common-mode step moved the held output by 190 uV
@@ -288,5 +290,27 @@ pending list. None of them eased a requirement.
        ota.
      - gain short of its crossing target, and a missed margin row
      - M11c/M12c are 0.4 um, and R1/R2 are 5 um, which gives 64.2 degrees at ff_cold. The lowest
-       crossing is then 46.2 dB, inside the 45 dB row and short of the 47 dB target.
-     - ``loop_ac`` at every corner, ``make crossings``
+       crossing is then 46.18 dB (``ff_low_hot``), inside the 45 dB row and short of the 47 dB
+       target at three hot, low-supply crossings. Three resizings that reached or neared 47 dB each
+       cost the 63 degree margin target (design notes), so the gain target stays missed.
+     - ``loop_ac`` at every corner, ``make crossings`` of 8a8ccb5 (``doc/crossings.md``)
+   * - R38
+     - ota_ac, loop_ac and booster reached their operating points at ss_cold only by ngspice's
+       transient fallback, which left loop_ac at 65.85 degrees and 144.7 MHz against 65.59 degrees
+       and 139.2 MHz converged, and with S1e of one side at half width the hold-loop deck found no
+       operating point at all, so the S1e fault could not be judged.
+     - figures read on an unsettled operating point, and a fault left unjudged
+     - One seed for every internal node of the bias cell (``benches/bias_seed.spice``), with the
+       nodes below the supply written as vdd less their drop, and the top and bottom plates and
+       servo nodes seeded at their dc values in each fixture.
+     - the ``s1e_half_width`` fault at every corner, and ``loop_ac``, ``ota_ac``, ``booster``,
+       ``noise`` and ``margins`` at ss_cold with no fallback (design notes)
+   * - R39
+     - With every matched finger an instance of its own, the whole-circuit transients ran about 40%
+       longer, and CI took 37 minutes and 202 CPU-minutes against 30 and 180.
+     - CI over its time budget
+     - Identical matched fingers share a line with m equal to their count, which the kit computes
+       exactly at a corner (120 MOS lines against 270); the trim search splits them back for its
+       mismatch draws. No bench was shortened.
+     - ``step`` at tt and ``loop_ac``, ``ota_ac`` at ss_cold on both netlists (design notes), and
+       the CI run recorded in the README
