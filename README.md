@@ -83,45 +83,41 @@ r1b/r2b and r1t/r2t in the cmfb.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` (that is, `make test`) of commit 5a9faba in a
-fresh clone with an empty HOME, on 2026-12-26. That run is not a sign-off: cmfb and ota ended
-`SIGNOFF PASS`, and hokamp ended `SIGNOFF FAIL`, because the model's open-loop ota deck found no
-operating point at ss_cold, so the model agreement was not measured there and the S1e fault could
-not be judged. The next commit gives the open-loop fixture 1 TOhm from every node to ground, as the
-hold loop already had. On that commit `signoff sim` of the model at ss_cold gives an agreement of
-0.762 mV and a model SFDR of 88.5 dB, and ota_ac and booster at the four corners moved by less than
-0.01%. The whole CI, and with it the S1e fault, was not run again on the final commit. The
-run took 37 min 1 s on 8 cores and 202 CPU-minutes, over the aims of 30 minutes and 180
-CPU-minutes, and its last 7 minutes shared the machine with a run of `make crossings`. The ota and
-the cmfb are simulated as drawn and extracted (capacitance only, the ota's unmatched fingers joined
-into one finger's width with m equal to the count, the matched ones kept apart), and the bias,
-bootstrap, sampler, clkgen and latch on their schematics with estimated wire loads. The logic rows
-come from Icarus and from the sequencer's OpenROAD flow, which times its own slow and fast corners.
-The table is written by `doc/tables.py` from the run's `spec/values.csv` and `spec/table.md`, and
-rows with one value hold at tt alone.
+Every figure below comes from one `bash .ci/run` (that is, `make test`) of commit 22888cd in a
+fresh clone with an empty HOME, on 2026-12-26. cmfb and ota ended `SIGNOFF PASS`, and hokamp ended
+`SIGNOFF OPEN`, exit 0: every row that failed is on the pending list, and the planted faults were
+caught (three in hokamp, one in ota). The run took 20 min 46 s on 8 cores and 120.7 CPU-minutes
+(user time), inside the aims of 30 minutes and 180 CPU-minutes, with no other simulation sharing
+the machine. The ota and the cmfb are simulated as drawn and extracted (capacitance only, the ota's
+unmatched fingers joined into one finger's width with m equal to the count, and identical matched
+fingers on one line with m equal to their count), and the bias, bootstrap, sampler, clkgen and
+latch on their schematics with estimated wire loads. The logic rows come from Icarus and from the
+sequencer's OpenROAD flow, which times its own slow and fast corners. The table is written by
+`doc/tables.py` from the run's `spec/values.csv` and `spec/table.md`, and rows with one value hold
+at tt alone.
 
 <!-- begin rows: written by doc/tables.py from a sign-off run -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Status |
 |---|---|---|---|---|---|---|---|
 | Differential DC gain, OTA with booster and CMFB, 1 pF per output | at least 45 | 50.13 | 47.20 | 52.57 | 52.27 | dB | met |
-| Unity-gain frequency, 1 pF per output | at least 120 | 193.2 | 142.8 | 189.5 | 253.1 | MHz | met |
-| Phase margin of the differential hold loop | at least 60 | 67.53 | 70.92 | 65.85 | 64.23 | deg | met |
-| Phase margin of the common-mode feedback loop | at least 45 | 92.48 | 93.09 | 91.96 | 92.28 | deg | met |
-| DC CMRR, worst of 30 mismatch samples | at least 50 | 59.6 (tt sample 10) |  |  |  | dB | met |
-| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 59.6 (tt sample 10) |  |  |  | dB | missed (stretch) |
-| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.9708 | -0.9709 | -0.9727 | -0.9695 | V/V | met |
+| Unity-gain frequency, 1 pF per output | at least 120 | 193.2 | 142.8 | 189.4 | 253.1 | MHz | met |
+| Phase margin of the differential hold loop | at least 60 | 67.53 | 70.92 | 65.59 | 64.23 | deg | met |
+| Phase margin of the common-mode feedback loop | at least 45 | 92.48 | 93.09 | 92.71 | 92.28 | deg | met |
+| DC CMRR, worst of 30 mismatch samples | at least 50 | 60.239 (tt sample 22) |  |  |  | dB | met |
+| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 60.239 (tt sample 22) |  |  |  | dB | met (stretch) |
+| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.971 | -0.9711 | -0.9729 | -0.9697 | V/V | met |
 | Replica transconductor gm over input-pair gm | at least 0.9, at most 1.1 | 1.038 | 1.032 | 1.036 | 1.049 | ratio | met |
-| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 287.5 | 203.4 | 271.2 | 384.4 | V/us | met |
-| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 286.7 | 202.8 | 270.8 | 383.7 | V/us | met |
-| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03275 | 0.04959 | 0.02789 | 0.02332 | % | met |
-| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 93.15 | 82.22 | 94.16 | 100.1 | dB | met |
+| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 287.5 | 203.4 | 271.2 | 384.7 | V/us | met |
+| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 286.6 | 202.8 | 270.9 | 384.0 | V/us | met |
+| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03274 | 0.04959 | 0.02789 | 0.02332 | % | met |
+| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 93.12 | 82.21 | 94.13 | 100.2 | dB | met |
 | Supply power at 1.2 V, booster, CMFB, bias, clocks and latch included | at most 1.2 | 1.034 |  |  |  | mW | met |
 | Held output against the sampled input, whole circuit, typical corner | at most 8 | 2.125 |  |  |  | mV | met |
 | Held output against the sampled input, whole circuit | at most 8 | 2.125 | 2.816 | 1.644 | 1.798 | mV | met |
 | Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.347 | 1.347 | us | met |
 | Pass word of the co-simulated test sequence, both full-scale steps | at least 3, at most 3 | 3 | 3 | 3 | 3 | code | met |
-| Model against extracted transistors, every held sample of the step bench | at most 2 |  |  |  |  | mV | not measured |
-| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  |  |  |  | dB | not measured (stretch) (stretch) |
+| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.5726 | 0.435 | 0.7304 | 0.6866 | mV | met |
+| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  | 82.38 | 92.87 |  | dB | met (stretch) |
 | Failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  | count | met |
 | Unknown outputs of the sequencer after reset in Icarus | at most 0 | 0 |  |  |  | count | met |
 | Routing and DRC violations of the sequencer's OpenROAD flow | at most 0 | 0 |  |  |  | count | met |
@@ -134,7 +130,7 @@ rows with one value hold at tt alone.
 | Worst drain-bulk or source-bulk voltage of any device of the own cells, step sequence | at most 1.6 | 1.898 | 1.74 | 1.743 | 2.056 | V | missed |
 | Worst gate-source, gate-drain or drain-source voltage of any device of the own cells, test sequence | at most 1.5 | 1.317 | 1.181 | 1.187 | 1.448 | V | met |
 | Worst drain-bulk or source-bulk voltage of any device of the own cells, test sequence | at most 1.6 | 1.902 | 1.742 | 1.744 | 2.059 | V | missed |
-| Settled output common mode of the whole circuit against vocm, last hold of the hold bench | at least -20, at most 20 | 4.595 | 0.2535 | -0.4723 | 9.893 | mV | met |
+| Settled output common mode of the whole circuit against vocm, last hold of the hold bench | at least -20, at most 20 | 4.594 | 0.2477 | -0.4728 | 9.907 | mV | met |
 | Least drain margin (Vds - Vdsat) of any ota output-stage device, outputs forced to 0 and +-0.4 V differential at vocm | at least 50 | 52.10 | 7.537 | 41.42 | 92.18 | mV | missed |
 | Largest error of a bias mirror branch against its share of the bench current | at most 5 | 0.8354 | 0.6449 | 0.869 | 2.096 | % | met |
 <!-- end rows -->
@@ -143,18 +139,21 @@ Four rows of the project's own stand unmet on `signoff/pending` with their figur
 estimate at tt (368.8 uV against 340 uV), both junction-stress rows (the drain of the bootstrap
 cascode M8 on the boosted gate, 2.06 V at ff_cold against 1.6 V) and the output-leg margin at the
 swing peaks (7.5 mV at ss_hot and 41.4 mV at ss_cold against 50 mV). Each has its attempts in
-`doc/design_notes.md`. The stretch CMRR row is missed by 0.4 dB (59.6 dB, sample 10), and the
-binding 50 dB row is met. Power counts the whole supply current with the test mode on, the 10 uA
-bench current and its mirror included. The slew rows read the differential output `outp - outn`,
-and the step bench also prints each output's own rates. The slew at ss_hot (203 V/us) keeps 1.7%
-above its row, because R1/R2 were shortened to 5 um for the hold-loop margin at ff_cold.
+`doc/design_notes.md`. The worst CMRR of the 30 samples is 60.24 dB (sample 22), so the stretch
+row is met in this run where the earlier run read 59.6 dB (sample 10). The circuit did not change
+between them: the trim search now splits every finger into an instance of its own before it draws
+mismatch, so the samples are other draws of the same statistics. Power counts the whole supply
+current with the test mode on, the 10 uA bench current and its mirror included. The slew rows read
+the differential output `outp - outn`, and the step bench also prints each output's own rates. The
+slew at ss_hot (203 V/us) keeps 1.4% above its row, because R1/R2 were shortened to 5 um for the
+hold-loop margin at ff_cold.
 
 The planted faults are caught, each in a copy of the project:
 
 | Fault | Caught by | Figure under the fault |
 |---|---|---|
-| the second M14 unit of the array drawn as a dummy (`tests/faults/one_unit_m14.patch`) | `booster_inversion` | |
-| S1e of one side at half width (`tests/faults/s1e_half_width.patch`) | `model_agreement` | not judged in the run of 5a9faba, since the row was not measured at ss_cold without the fault |
+| the second M14 unit of the array drawn as a dummy (`tests/faults/one_unit_m14.patch`) | `booster_inversion` | -1.324 to -1.305 V/V over the four corners |
+| S1e of one side at half width (`tests/faults/s1e_half_width.patch`) | `model_agreement` | 6.76 to 9.13 mV over the four corners |
 | one column of the ota's array drawn as M15 in place of M16 (`tests/faults/ota_array_unit.patch`) | LVS of `signoff/ota.toml` | |
 | the sequencer's window sign switched one edge early (`tests/faults/window_sign_early.patch`) | `logic_bench` | 6 failures |
 
@@ -195,7 +194,7 @@ the pending list in `signoff/pending`.
 | `make cm_step` | outside CI, a 40 mV step of the input common mode at tt on the extracted ota and on the schematic |
 | `make mismatch` | outside CI, the untrimmed offset over 30 and the SFDR over 10 fixed-seed mismatch samples at tt, on the schematic |
 
-`bash .ci/run` installs what the tests use and runs `make test`. The run of commit 5a9faba took 37 min 1 s on 8 cores and 202 CPU-minutes, over the 30-minute aim.
+`bash .ci/run` installs what the tests use and runs `make test`. The run of commit 22888cd took 20 min 46 s on 8 cores and 120.7 CPU-minutes, inside the aims of 30 minutes and 180 CPU-minutes.
 
 ## Documents
 

@@ -43,38 +43,36 @@ within the start-up time given below.
 ## Characteristics
 
 The tables of this section and of the test mode and the model are written by `doc/tables.py` from
-one `bash .ci/run` (that is, `make test`) of commit 5a9faba in a fresh clone with an empty HOME, on
-2026-12-26. That run ended `SIGNOFF FAIL` for hokamp, because the model's open-loop ota deck found no
-operating point at ss_cold, so the model rows are not measured in it. The next commit mends the
-fixture, and `signoff sim` of the model at ss_cold on it gives 0.762 mV of agreement and 88.5 dB
-of model SFDR. In that run the ota
-and the cmfb are simulated as drawn and extracted (capacitance only), and the bias, bootstrap,
-sampler, clkgen and latch on their schematics with estimated wire loads. The logic rows come from
-Icarus and from the sequencer's flow, which times its own slow and fast corners. A row with one
-value holds at tt alone, and the CMRR rows give the worst of 30 fixed-seed mismatch samples.
+one `bash .ci/run` (that is, `make test`) of commit 22888cd in a fresh clone with an empty HOME, on
+2026-12-26. That run ended `SIGNOFF PASS` for cmfb and ota and `SIGNOFF OPEN` for hokamp, whose
+unmet rows are all on the pending list. In it the ota and the cmfb are simulated as drawn and
+extracted (capacitance only), and the bias, bootstrap, sampler, clkgen and latch on their schematics
+with estimated wire loads. The logic rows come from Icarus and from the sequencer's flow, which
+times its own slow and fast corners. A row with one value holds at tt alone, and the CMRR rows give
+the worst of 30 fixed-seed mismatch samples.
 
 <!-- begin rows: written by doc/tables.py from a sign-off run -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Status |
 |---|---|---|---|---|---|---|---|
 | Differential DC gain, OTA with booster and CMFB, 1 pF per output | at least 45 | 50.13 | 47.20 | 52.57 | 52.27 | dB | met |
-| Unity-gain frequency, 1 pF per output | at least 120 | 193.2 | 142.8 | 189.5 | 253.1 | MHz | met |
-| Phase margin of the differential hold loop | at least 60 | 67.53 | 70.92 | 65.85 | 64.23 | deg | met |
-| Phase margin of the common-mode feedback loop | at least 45 | 92.48 | 93.09 | 91.96 | 92.28 | deg | met |
-| DC CMRR, worst of 30 mismatch samples | at least 50 | 59.6 (tt sample 10) |  |  |  | dB | met |
-| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 59.6 (tt sample 10) |  |  |  | dB | missed (stretch) |
-| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.9708 | -0.9709 | -0.9727 | -0.9695 | V/V | met |
+| Unity-gain frequency, 1 pF per output | at least 120 | 193.2 | 142.8 | 189.4 | 253.1 | MHz | met |
+| Phase margin of the differential hold loop | at least 60 | 67.53 | 70.92 | 65.59 | 64.23 | deg | met |
+| Phase margin of the common-mode feedback loop | at least 45 | 92.48 | 93.09 | 92.71 | 92.28 | deg | met |
+| DC CMRR, worst of 30 mismatch samples | at least 50 | 60.239 (tt sample 22) |  |  |  | dB | met |
+| DC CMRR, worst of 30 mismatch samples, stretch | at least 60 | 60.239 (tt sample 22) |  |  |  | dB | met (stretch) |
+| Booster inversion gain, sense node to replica gates | at least -1.1, at most -0.9 | -0.971 | -0.9711 | -0.9729 | -0.9697 | V/V | met |
 | Replica transconductor gm over input-pair gm | at least 0.9, at most 1.1 | 1.038 | 1.032 | 1.036 | 1.049 | ratio | met |
-| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 287.5 | 203.4 | 271.2 | 384.4 | V/us | met |
-| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 286.7 | 202.8 | 270.8 | 383.7 | V/us | met |
-| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03275 | 0.04959 | 0.02789 | 0.02332 | % | met |
-| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 93.15 | 82.22 | 94.16 | 100.1 | dB | met |
+| Slew rate of the rising differential output in hold, 1 pF per output | at least 200 | 287.5 | 203.4 | 271.2 | 384.7 | V/us | met |
+| Slew rate of the falling differential output in hold, 1 pF per output | at least 200 | 286.6 | 202.8 | 270.9 | 384.0 | V/us | met |
+| Error of a 0.8 V differential step 20 ns after the hold edge, of its final value | at most 0.1 | 0.03274 | 0.04959 | 0.02789 | 0.02332 | % | met |
+| SFDR at 0.8 Vppd and 1.09375 MHz, 128 samples at 20 MS/s | at least 60 | 93.12 | 82.21 | 94.13 | 100.2 | dB | met |
 | Supply power at 1.2 V, booster, CMFB, bias, clocks and latch included | at most 1.2 | 1.034 |  |  |  | mW | met |
 | Held output against the sampled input, whole circuit, typical corner | at most 8 | 2.125 |  |  |  | mV | met |
 | Held output against the sampled input, whole circuit | at most 8 | 2.125 | 2.816 | 1.644 | 1.798 | mV | met |
 | Settling of bias and output common mode after a supply ramp | at most 5 | 1.397 | 1.397 | 1.347 | 1.347 | us | met |
 | Pass word of the co-simulated test sequence, both full-scale steps | at least 3, at most 3 | 3 | 3 | 3 | 3 | code | met |
-| Model against extracted transistors, every held sample of the step bench | at most 2 |  |  |  |  | mV | not measured |
-| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  |  |  |  | dB | not measured (stretch) (stretch) |
+| Model against extracted transistors, every held sample of the step bench | at most 2 | 0.5726 | 0.435 | 0.7304 | 0.6866 | mV | met |
+| SFDR of the model, 4096 points at 20 MS/s, slow corners | at least 66 |  | 82.38 | 92.87 |  | dB | met (stretch) |
 | Failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  | count | met |
 | Unknown outputs of the sequencer after reset in Icarus | at most 0 | 0 |  |  |  | count | met |
 | Routing and DRC violations of the sequencer's OpenROAD flow | at most 0 | 0 |  |  |  | count | met |
@@ -87,7 +85,7 @@ value holds at tt alone, and the CMRR rows give the worst of 30 fixed-seed misma
 | Worst drain-bulk or source-bulk voltage of any device of the own cells, step sequence | at most 1.6 | 1.898 | 1.74 | 1.743 | 2.056 | V | missed |
 | Worst gate-source, gate-drain or drain-source voltage of any device of the own cells, test sequence | at most 1.5 | 1.317 | 1.181 | 1.187 | 1.448 | V | met |
 | Worst drain-bulk or source-bulk voltage of any device of the own cells, test sequence | at most 1.6 | 1.902 | 1.742 | 1.744 | 2.059 | V | missed |
-| Settled output common mode of the whole circuit against vocm, last hold of the hold bench | at least -20, at most 20 | 4.595 | 0.2535 | -0.4723 | 9.893 | mV | met |
+| Settled output common mode of the whole circuit against vocm, last hold of the hold bench | at least -20, at most 20 | 4.594 | 0.2477 | -0.4728 | 9.907 | mV | met |
 | Least drain margin (Vds - Vdsat) of any ota output-stage device, outputs forced to 0 and +-0.4 V differential at vocm | at least 50 | 52.10 | 7.537 | 41.42 | 92.18 | mV | missed |
 | Largest error of a bias mirror branch against its share of the bench current | at most 5 | 0.8354 | 0.6449 | 0.869 | 2.096 | % | met |
 <!-- end rows -->
@@ -109,7 +107,7 @@ device group, which it finds by connection, so that the schematic and the extrac
 alike.
 
 The row `noise` holds the total to at most 340 uV at tt, and the stretch row `noise_corners` prints
-it at every corner. The figures below are from the `bash .ci/run` of commit 5a9faba named under
+it at every corner. The figures below are from the `bash .ci/run` of commit 22888cd named under
 Characteristics, with the ota and the cmfb extracted and the other blocks on their schematics.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
@@ -144,8 +142,10 @@ its worst sample is 14.13 mV (sample 21). That run was made on commit 04d8c1b, b
 switches that pass `vrep` were lengthened, and was not repeated. Its method is in `doc/mismatch.md`.
 
 The CMRR row is the worst of 30 samples after the trim search. The untrimmed CMRR of the same
-samples, at code 64, is plotted beside it, from the sign-off run named above; it runs from 24.7 to
-53.3 dB, and the trim codes found run from 31 to 93.
+samples, at code 64, is plotted beside it, from the sign-off run named above; it runs from 21.1 to
+58.1 dB, the trim codes found run from 17 to 92, and the worst trimmed sample reads 60.24 dB. The
+search splits every finger of the joined ota into an instance of its own before it draws mismatch,
+so these samples are other draws than those of earlier runs (which read 59.6 dB at worst).
 
 ![CMRR over the mismatch samples](cmrr_samples.png)
 
@@ -169,7 +169,7 @@ the clkgen is built of them, and so are the latch's output buffers and NOR gates
 all), as are the two devices of the bench's current mirror. The kit's sg13_lv limits are 1.5 V from
 drain to source (model header) and 1.6 V on every terminal pair (MOS parameter library). The rows
 hold Vgs, Vgd and Vds to 1.5 V and Vdb and Vsb to 1.6 V. The figures below are from the
-`bash .ci/run` of commit 5a9faba named under Characteristics.
+`bash .ci/run` of commit 22888cd named under Characteristics.
 
 | Figure | Sequence | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -282,8 +282,8 @@ above:
 | `held2_mv` | 397.6 | 396.8 | 398.2 | 398.0 |
 | `held3_mv` | -397.6 | -396.7 | -398.1 | -398.1 |
 | `held4_mv` | -397.8 | -396.9 | -398.3 | -398.2 |
-| `cm_offset1_mv` | -0.3841 | -0.6447 | -0.8704 | -0.2682 |
-| `cm_offset4_mv` | -0.1714 | -0.379 | -0.5752 | -0.08483 |
+| `cm_offset1_mv` | -0.3853 | -0.6446 | -0.87 | -0.2683 |
+| `cm_offset4_mv` | -0.1709 | -0.3792 | -0.5754 | -0.08499 |
 <!-- end testmode -->
 
 
@@ -344,24 +344,26 @@ schematics.
 <!-- begin model: written by doc/tables.py from a sign-off run -->
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `agree_mv` | 0.5728 | 0.4351 |  | 0.6866 |
-| `sfdr_db` | 90.44 | 82.38 |  | 93.75 |
-| `gain_db` | 50.13 | 47.20 |  | 52.27 |
-| `gbw_mhz` | 193.2 | 142.8 |  | 253.1 |
-| `slew_vus` | 295.7 | 203.5 |  | 407.4 |
-| `acm` | 0.0009178 | 0.0007405 |  | 0.001229 |
-| `beta` | 0.7932 | 0.8118 |  | 0.7716 |
-| `leak_ns` | 491.7 | 600.6 |  | 396.2 |
-| `offset_mv` | -0.0681 | -0.05653 |  | -0.09454 |
-| `cubic` | 0.0005689 | 0.001371 |  | 0.0003851 |
-| `pass_scale_min` | 0.906 | 0.907 |  | 0.905 |
-| `pass_scale_max` | 1.106 | 1.108 |  | 1.105 |
-| `pass_offset_min_mv` | -37.50 | -37.00 |  | -38.00 |
-| `pass_offset_max_mv` | 37.50 | 37.00 |  | 38.00 |
+| `agree_mv` | 0.5726 | 0.435 | 0.7304 | 0.6866 |
+| `sfdr_db` | 90.44 | 82.38 | 92.87 | 93.75 |
+| `gain_db` | 50.13 | 47.20 | 52.57 | 52.27 |
+| `gbw_mhz` | 193.2 | 142.8 | 189.4 | 253.1 |
+| `slew_vus` | 295.7 | 203.5 | 280.4 | 407.4 |
+| `acm` | 0.0009167 | 0.0007393 | 0.000829 | 0.001228 |
+| `beta` | 0.7932 | 0.8118 | 0.8067 | 0.7716 |
+| `leak_ns` | 491.7 | 600.6 | 590.1 | 396.2 |
+| `offset_mv` | -0.06809 | -0.05652 | -0.05196 | -0.09452 |
+| `cubic` | 0.000569 | 0.00137 | 0.0003878 | 0.0003852 |
+| `pass_scale_min` | 0.906 | 0.907 | 0.904 | 0.905 |
+| `pass_scale_max` | 1.106 | 1.108 | 1.104 | 1.105 |
+| `pass_offset_min_mv` | -37.50 | -37.00 | -38.00 | -38.00 |
+| `pass_offset_max_mv` | 37.50 | 37.00 | 38.00 | 38.00 |
 <!-- end model -->
 
-The SFDR of the model lies within 2 dB of the 128-point `sfdr` bench on the transistors at tt,
-ss_hot and ff_cold, and 4 dB above it at ss_cold (94.4 against 90.2 dB). The model also showed where the circuit was wrong: before the trim
+In the run named above, the SFDR of the model's 4096-point record lies 0.2 dB above the 128-point
+`sfdr` bench on the transistors at ss_hot (82.38 against 82.21 dB), and below it at the other
+corners: 1.3 dB at ss_cold (92.87 against 94.13 dB), 2.7 dB at tt (90.44 against 93.12 dB) and
+6.5 dB at ff_cold (93.75 against 100.2 dB). The model also showed where the circuit was wrong: before the trim
 switches that pass `vrep` were lengthened, the held samples at ss_cold drifted by about 1.1 mV over
 the first microsecond, and the model disagreed there by 1.57 mV (design notes, Ota offset drifting at
 ss_cold).

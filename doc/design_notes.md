@@ -840,3 +840,10 @@ On one build, `signoff sim` at the corners named gave:
 The single-ended fall slews of the step deck, which no row judges, moved from 209.9 and 202.3 V/us
 to 222.7 and 193.3 V/us: they are the steepest points of the common-mode kick at the edge, which the
 different time steps resolve differently, while their differential sum is the same to 0.06%.
+
+`bash .ci/run` of 22888cd, in a fresh clone with an empty HOME and no other simulation on the
+machine, then took 20 min 46 s and 120.7 CPU-minutes (user time), against 37 min 1 s and 202 for
+5a9faba, and ended `SIGNOFF OPEN` for hokamp with only the pending rows failing and every fault
+caught. Its worst CMRR sample reads 60.24 dB against 59.6 dB before: the circuit is the same, and
+the split netlist makes the trim search draw each finger on its own, so the 30 samples are other
+draws.
