@@ -5,13 +5,13 @@ device, so a whole-circuit transient on the raw extraction runs about three time
 schematic. The fingers of an unmatched device become one instance of one finger's width with ng = 1
 and m equal to the finger count, because the kit's card divides the gate fringe capacitance by ng
 and multiplies every charge and current by m. Junction areas and perimeters are given per finger,
-which m multiplies back to Magic's total. The fingers of a matched device (named on the command line)
-are never averaged: those that are identical in nets, orientation, size and junctions are written as
-one line with m equal to their count, and any that differ stay lines of their own. At a corner the
-kit computes the same for each of them, so that line is exact there and halves the run time of the
-whole-circuit transients. The kit draws sigma(W) and sigma(L) once per instance, so a mismatch run
-splits every m back into instances of their own (measure/trim.py). Capacitors, resistors and
-dummies are copied as they are.
+which m multiplies back to Magic's total. The fingers of a matched device (named on the command
+line) are never averaged: those that are identical in nets, orientation, size and junctions are
+written as one line with m equal to their count, and any that differ stay lines of their own. At a
+corner the kit computes the same for each of them, so that line is exact there, and it cuts the run
+time of the whole-circuit transients by about 40%. The kit draws sigma(W) and sigma(L) once per
+instance, so a mismatch run splits every m back into instances of their own (measure/trim.py).
+Capacitors, resistors and dummies are copied as they are.
 """
 import argparse
 import fnmatch
