@@ -87,9 +87,10 @@ def is_matched(name, patterns):
 
 
 def schematic_devices(path, matched=()):
-    """{kind: [finger count of each device]}, in the schematic's order; a matched device of n
-    fingers counts as n devices of one."""
+    """{kind: [finger count of each device]}, in the schematic's order, and the kinds of the matched
+    devices; a matched device of n fingers counts as n devices of one."""
     devices = defaultdict(list)
+    matched_kinds = set()
     for number, line in logical_lines(path):
         where = f"{path}:{number}"
         device = mos(line, where)
@@ -97,21 +98,12 @@ def schematic_devices(path, matched=()):
             key, fingers = kind(*device[1:], where)
             if is_matched(device[0], matched):
                 devices[key].extend([1] * fingers)
+                matched_kinds.add(key)
             else:
                 devices[key].append(fingers)
     if not devices:
         raise NetlistError(f"{path} holds no MOS device")
-    return devices
-
-
-def matched_keys(path, matched):
-    """The kinds of the schematic's matched devices."""
-    keys = set()
-    for number, line in logical_lines(path):
-        device = mos(line, f"{path}:{number}")
-        if device and is_matched(device[0], matched):
-            keys.add(kind(*device[1:], f"{path}:{number}")[0])
-    return keys
+    return devices, matched_kinds
 
 
 def joined(group, where):
@@ -161,8 +153,7 @@ def merged_units(devices, where):
 
 
 def join(extracted, schematic, matched=()):
-    wanted = schematic_devices(schematic, matched)
-    matched_kinds = matched_keys(schematic, matched)
+    wanted, matched_kinds = schematic_devices(schematic, matched)
     lines = logical_lines(extracted)
     fingers = defaultdict(list)
     first_line = {}
