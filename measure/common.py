@@ -199,3 +199,20 @@ def resolved(text, folder):
             line = found.group(1) + str((folder / found.group(2)).resolve())
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def template_text(template, tokens):
+    """The text of a deck template, which must hold every one of tokens."""
+    text = Path(template).read_text()
+    for token in tokens:
+        if token not in text:
+            raise MeasureError(f"{template} has no {token}")
+    return text
+
+
+def filled(text, replacements, folder):
+    """Deck text with each token replaced by its value and every relative .include made absolute
+    from folder."""
+    for token, value in replacements.items():
+        text = text.replace(token, value)
+    return resolved(text, folder)

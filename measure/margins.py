@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure.common import MeasureError, Parser, number, report, resolved
+from measure.common import MeasureError, Parser, filled, number, report, template_text
 from measure.model import joined_lines
 from measure.trim import run_deck
 
@@ -147,23 +147,20 @@ def measure(argv):
     template = Path(options.template)
     if not template.is_file():
         raise MeasureError(f"{template} does not exist")
-    text = template.read_text()
-    for token in TOKENS:
-        if token not in text:
-            raise MeasureError(f"{template} has no {token}")
+    text = template_text(template, TOKENS)
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     if not netlist.is_file():
         raise MeasureError(f"{netlist} does not exist")
+    netlist_text = netlist.read_text()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
 
     runs = {}
     for index, target in enumerate(TARGETS):
         with_currents = index == 0
-        deck = text.replace("@HEADER@", str(Path(os.environ["SIGNOFF_HEADER"]).resolve()))
-        deck = deck.replace("@NETLIST@", str(netlist.resolve())).replace("@TARGET@", f"{target:g}")
-        deck = deck.replace("@STEP@", f"{target / 20 if target else 0.01:g}")
-        deck = deck.replace("@PROBES@", probe_lines(netlist.read_text(), with_currents))
-        deck = resolved(deck, template.parent)
+        deck = filled(text, {"@HEADER@": str(Path(os.environ["SIGNOFF_HEADER"]).resolve()),
+                             "@NETLIST@": str(netlist.resolve()), "@TARGET@": f"{target:g}",
+                             "@STEP@": f"{target / 20 if target else 0.01:g}",
+                             "@PROBES@": probe_lines(netlist_text, with_currents)}, template.parent)
         printed = run_deck(folder / f"{template.stem}_{index}{template.suffix}", deck)
         values = parse_log(printed, expected_keys(with_currents))
         if values[("residual", "")] > options.residual_ua:

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy
 
-from measure.common import (MeasureError, Parser, joined_lines, number, read_waveform, report, resolved,
-                            spice_number, split_list)
+from measure.common import (MeasureError, Parser, filled, joined_lines, number, read_waveform, report,
+                            resolved, spice_number, split_list, template_text)
 from measure.sfdr import analyse
 from measure.step import crossing, steepest_slope
 from measure.trim import run_deck
@@ -76,12 +76,8 @@ def step_sequence(text, vdd, clock="vclk", source="vd"):
 
 
 def fill(template, header, netlist):
-    text = template.read_text()
-    for token in ("@HEADER@", "@NETLIST@"):
-        if token not in text:
-            raise MeasureError(f"{template} has no {token}")
-    text = text.replace("@HEADER@", str(Path(header).resolve())).replace("@NETLIST@", str(Path(netlist).resolve()))
-    return resolved(text, template.parent)
+    replacements = {"@HEADER@": str(Path(header).resolve()), "@NETLIST@": str(Path(netlist).resolve())}
+    return filled(template_text(template, replacements), replacements, template.parent)
 
 
 def with_cells(deck, header, netlist):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from measure.common import MeasureError, Parser, number, report, resolved
+from measure.common import MeasureError, Parser, filled, number, report, template_text
 
 CODES = range(128)
 NOMINAL = 64
@@ -103,14 +103,8 @@ def spice_errors(text):
 
 
 def fill_template(template, header, netlist, codes):
-    text = template.read_text()
-    for token in TOKENS:
-        if token not in text:
-            raise MeasureError(f"{template} has no {token}")
     values = (str(Path(header).resolve()), str(Path(netlist).resolve()), " ".join(str(code) for code in codes))
-    for token, value in zip(TOKENS, values):
-        text = text.replace(token, value)
-    return resolved(text, template.parent)
+    return filled(template_text(template, TOKENS), dict(zip(TOKENS, values)), template.parent)
 
 
 def spice_environment(folder):
