@@ -841,6 +841,13 @@ The single-ended fall slews of the step deck, which no row judges, moved from 20
 to 222.7 and 193.3 V/us: they are the steepest points of the common-mode kick at the edge, which the
 different time steps resolve differently, while their differential sum is the same to 0.06%.
 
+Magic's own netlist of the same layout, run through a copy of `signoff/hokamp.toml` outside the
+project whose `extracted` key names `build/extracted/ota.spice` (commit 5bec5c6), read 65.592
+degrees and 139.19 MHz in `loop_ac` at ss_cold and 52.569 dB and 189.45 MHz in `ota_ac` at ss_cold,
+as the joined netlist does. `step` at tt on it read 287.53 and 286.71 V/us, 0.032747% and 1.8982 V
+of junction stress, within 0.05% of the joined netlist on each of them. Its single-ended fall slews
+read 208.2 and 203.2 V/us, so those two figures move with the netlist's time steps by up to 7%.
+
 `bash .ci/run` of 22888cd, in a fresh clone with an empty HOME and no other simulation on the
 machine, then took 20 min 46 s and 120.7 CPU-minutes (user time), against 37 min 1 s and 202 for
 5a9faba, and ended `SIGNOFF OPEN` for hokamp with only the pending rows failing and every fault
