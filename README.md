@@ -71,12 +71,12 @@ r1b/r2b and r1t/r2t in the cmfb.
 | Pin | Type | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
-| `inp`, `inn` | analog in | 0.8 Vppd full scale, common mode equal to `vocm` |
+| `inp`, `inn` | analog in | 0.8 Vppd full scale, common mode equal to `vocm`. Sampled when the top-plate switches open, just after the rising edge of `clk`. An input that steps must not change before then, and the benches move it 12.5 ns after the edge |
 | `outp`, `outn` | analog out | held output, valid 20 ns after the hold edge until the end of hold, 1 pF load per side |
 | `vocm` | analog out | VDD/2 from an rppd divider, the input common mode for the driver (must be buffered) |
 | `ibias` | analog in | 10 uA sourced into the pin |
 | `clk` | digital in | 20 MHz, 50% duty, low samples and high holds |
-| `trim0` to `trim6` | digital in | booster balance trim, static, code 64 is nominal |
+| `trim0` to `trim6` | digital in | booster balance trim, static, code 64 is nominal, found for each part at 1.2 V and 27 C |
 | `ten` | digital in | test enable, clocks the latch at the end of each hold |
 | `thp`, `thn` | analog in | latch threshold pair |
 | `cmp` | digital out | latch decision, high when `outp - outn` exceeds `thp - thn` |
@@ -142,11 +142,20 @@ swing peaks (7.5 mV at ss_hot and 41.4 mV at ss_cold against 50 mV). Each has it
 `doc/design_notes.md`. The worst CMRR of the 30 samples is 60.24 dB (sample 22), so the stretch
 row is met in this run where the earlier run read 59.6 dB (sample 10). The circuit did not change
 between them: the trim search now splits every finger into an instance of its own before it draws
-mismatch, so the samples are other draws of the same statistics. Power counts the whole supply
-current with the test mode on, the 10 uA bench current and its mirror included. The slew rows read
-the differential output `outp - outn`, and the step bench also prints each output's own rates. The
-slew at ss_hot (203 V/us) keeps 1.4% above its row, because R1/R2 were shortened to 5 um for the
-hold-loop margin at ff_cold.
+mismatch, so the samples are other draws of the same statistics. Each sample is trimmed at tt
+(1.2 V, 27 C), where the CMRR rows hold. The trimmed CMRR at the ends of the supply and
+temperature range is not characterized, and a code found at 1.2 V and 27 C is not guaranteed to
+keep every part above 50 dB there. The untrimmed held offset is not bounded by a row. Over 30
+mismatch samples at tt on the schematic netlists (`make mismatch` on commit 407a694) it has a sigma
+of 8.07 mV and a worst sample of -27.23 mV. Power counts the whole supply current with the test
+mode on, the 10 uA bench current and its mirror included.
+
+The slew rows give the largest rate of change of `outp - outn`, the steepest slope on a 10 ps grid
+between 20% and 80% of the 0.4 V transition, and the step bench also prints each output's own rates.
+The average slope from 10% to 90% is lower, because the transition ends in linear settling, and at
+ss_hot it is 141.5 V/us rising and 140.8 V/us falling (the record of `signoff sim
+signoff/hokamp.toml step --corner ss_hot` on commit 407a694). The slew at ss_hot (203 V/us) keeps
+1.4% above its row, because R1/R2 were shortened to 5 um for the hold-loop margin at ff_cold.
 
 The planted faults are caught, each in a copy of the project:
 

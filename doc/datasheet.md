@@ -12,7 +12,7 @@ both full-scale levels in production test. Every device is sg13_lv, for 1.08 to 
 | Pin | Type | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
-| `inp`, `inn` | analog in | 0.8 Vppd full scale, common mode equal to `vocm` |
+| `inp`, `inn` | analog in | 0.8 Vppd full scale, common mode equal to `vocm`. Sampled when the top-plate switches open, just after the rising edge of `clk`. An input that steps must not change before then, and the benches move it 12.5 ns after the edge |
 | `outp`, `outn` | analog out | held output, valid from 20 ns after the rising edge of `clk` to the falling edge, 1 pF load per side |
 | `vocm` | analog out | VDD/2 from an rppd divider, the input common mode for the driver (high impedance, must be buffered) |
 | `ibias` | analog in | 10 uA sourced into the pin |
@@ -35,7 +35,9 @@ The output common mode is set by a switched-capacitor CMFB to `vocm`. The booste
 common mode of the OTA through R3/R4 and cancels its current in the first stage, so the tail-less
 pair rejects it. The residue from mismatch is nulled once by the seven-bit trim code, which a search
 of the common-mode gain over the code finds for each part (`measure/trim.py`). The nominal code is
-64.
+64. The code is found at one supply and temperature, 1.2 V and 27 C, where the CMRR rows hold. The
+trimmed CMRR at the ends of the supply and temperature range is not characterized, and a code found
+at 1.2 V and 27 C is not guaranteed to keep every part above 50 dB there.
 
 The supply may ramp from zero with the clock running. The bias and the output common mode settle
 within the start-up time given below.
@@ -90,6 +92,12 @@ the worst of 30 fixed-seed mismatch samples.
 | Largest error of a bias mirror branch against its share of the bench current | at most 5 | 0.8354 | 0.6449 | 0.869 | 2.096 | % | met |
 <!-- end rows -->
 
+The slew rows give the largest rate of change of `outp - outn`, the steepest slope on a 10 ps grid
+between 20% and 80% of the 0.4 V transition. The average slope from 10% to 90% is lower, because the
+transition ends in linear settling. At ss_hot it is 141.5 V/us rising and 140.8 V/us falling, read
+from the record of `signoff sim signoff/hokamp.toml step --corner ss_hot` on commit 407a694 (ota and
+cmfb extracted).
+
 ### Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of
@@ -137,9 +145,9 @@ input pair.
 ### Offset and CMRR over mismatch
 
 The offset is not trimmed. Over 30 fixed-seed mismatch samples at tt on the schematic netlists, with
-the trim at code 64, the held differential offset has a mean of 3.90 mV and a sigma of 5.10 mV, and
-its worst sample is 14.13 mV (sample 21). That run was made on commit 04d8c1b, before the trim
-switches that pass `vrep` were lengthened, and was not repeated. Its method is in `doc/mismatch.md`.
+the trim at code 64, the held differential offset has a mean of -0.58 mV and a sigma of 8.07 mV, and
+its worst sample is -27.23 mV (sample 18). The other 29 samples lie between -13.93 and 10.51 mV.
+These figures come from `make mismatch` on commit 407a694, and the method is in `doc/mismatch.md`.
 
 The CMRR row is the worst of 30 samples after the trim search. The untrimmed CMRR of the same
 samples, at code 64, is plotted beside it, from the sign-off run named above; it runs from 21.1 to
@@ -230,6 +238,10 @@ An input selected at one rising edge is sampled in the low phase after it and he
 edge, the latch compares it at the falling edge that ends that hold, and the sequencer reads `cmp`
 at the rising edge after. The threshold select therefore runs one edge behind the input select.
 Edges are counted from the one at which `start` is first seen high.
+
+The sample is taken when the top-plate switches open, just after the edge that starts its hold, and
+`in_negative` can move at that same edge to select the next input. The tester must keep the input
+steady until the switches have opened, and the `testmode` bench moves it 12.5 ns after the edge.
 
 | Edge | State | `cmp` read at this edge | Set at this edge |
 |---|---|---|---|
