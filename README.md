@@ -154,7 +154,7 @@ The slew rows give the largest rate of change of `outp - outn`, the steepest slo
 between 20% and 80% of the 0.4 V transition, and the step bench also prints each output's own rates.
 The average slope from 10% to 90% is lower, because the transition ends in linear settling, and at
 ss_hot it is 141.5 V/us rising and 140.8 V/us falling (the record of `signoff sim
-signoff/hokamp.toml step --corner ss_hot` on commit 407a694). The slew at ss_hot (203 V/us) keeps
+signoff/hokamp.toml step --corner ss_hot` on commit 407a694, ota and cmfb extracted). The slew at ss_hot (203 V/us) keeps
 1.4% above its row, because R1/R2 were shortened to 5 um for the hold-loop margin at ff_cold.
 
 The planted faults are caught, each in a copy of the project:

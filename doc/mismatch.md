@@ -4,7 +4,7 @@ The kit's mismatch models draw each device instance on its own, and `signoff` gi
 fixed seed, so these runs repeat exactly. CI runs the CMRR row over 30 samples at tt. The runs below
 are made outside CI by `make mismatch`, on the schematic netlists with estimated wire loads, because
 an extracted whole-circuit transient takes about half an hour a sample. Both runs below are of
-commit 407a694, made with `make mismatch` on 2026-12-26.
+commit 407a694, on 2026-12-26.
 
 ## Untrimmed offset
 
